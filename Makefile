@@ -1,0 +1,54 @@
+# moodsm build, demo and tests
+
+CELLS      := bias int1 int2 dacsw ladder comparator clkgen
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON     ?= python3
+SHELL      := /bin/bash
+
+.PHONY: all netlist logic demo test unit signoff clean
+
+all: netlist logic demo
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+# xschem needs $HOME/.xschem, and exits 0 when a symbol is missing
+build/netlist/%.spice: cells/%.sch $(SCHEMATICS)
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	cd cells && HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/netlist) $*.sch > $(abspath build/netlist/$*.log) 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$@: unresolved symbol"; rm -f $@; exit 1; }
+
+# LOGIC
+# vlnggen names its library after a .v argument, so the source is linked under that name
+logic: build/vl/dwa.so
+
+build/vl/dwa.so: rtl/dwa.sv
+	@rm -rf build/vl && mkdir -p build/vl
+	ln -s ../../rtl/dwa.sv build/vl/dwa.v
+	cd build/vl && ngspice vlnggen -- -Wall dwa.v > vlnggen.log 2>&1
+	@test -s $@ || { tail -20 build/vl/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+
+# DEMO
+demo: netlist logic
+	signoff sim signoff/moodsm.toml sine --corner tt
+
+# TESTS
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist logic
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@set -o pipefail; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+import pathlib
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from moodsm import measure, run, timing, waves  # noqa: E402
+
+SETTLE, WINDOW = 32, 128
+RU1 = 252e3               # DAC1 unit resistor, nominal
+UNIT_CURRENT = 0.5 / RU1  # one unit at full scale into a 0.5 V virtual ground
+
+SWITCH_DECK = """* moodsm dc bench, DAC switch resistance
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vrefp vrefp 0 {{vrefp}}
+vrefn vrefn 0 {{vrefn}}
+vhigh high 0 {{vdd}}
+vlow low 0 0
+* each unit sources or sinks its full-scale current, about 2 uA, into a 0.5 V virtual ground
+xhigh high op_high on_high vrefp vrefn vdd vss dacsw
+xlow low op_low on_low vrefp vrefn vdd vss dacsw
+iop_high op_high 0 {unit}
+ion_low on_low 0 {unit}
+iop_low 0 op_low {unit}
+ion_high 0 on_high {unit}
+.control
+set num_threads=1
+op
+let ron_p = max((v(vrefp) - v(op_high)), (v(vrefp) - v(on_low))) / {unit}
+let ron_n = max((v(op_low) - v(vrefn)), (v(on_high) - v(vrefn))) / {unit}
+echo "ron_p = $&ron_p"
+echo "ron_n = $&ron_n"
+.endc
+.end
+"""
+
+DECK = """* moodsm dc bench, dcin = {dcin}
+.include {header}
+.include {netlist}
+.include {modulator}
+.include {rig}
+.param u_dc={{dcin*fullscale}} u_amp=0 u_freq={fclk}
+.control
+set num_threads=1
+save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n) i(vsupply)
+tran 2n {stop}
+meas tran supply_avg avg i(vsupply) from={start} to={end}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.data v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
+.endc
+.end
+"""
+
+
+def main():
+    env = run.environment("dir", "header", "netlist", "dcin", "fclk", "vdd", "vrefp", "vrefn")
+    folder = pathlib.Path(env["dir"])
+    dcin, vdd = float(env["dcin"]), float(env["vdd"])
+    period = 1 / float(env["fclk"])
+    fullscale = float(env["vrefp"]) - float(env["vrefn"])
+
+    edges = timing.edges(env["fclk"], SETTLE + WINDOW + 1)
+    deck = folder / "dc.sp"
+    deck.write_text(DECK.format(
+        dcin=dcin, fclk=env["fclk"], header=env["header"], netlist=env["netlist"],
+        modulator=run.localise("netlist/moodsm.spice", folder), rig=run.localise("benches/rig.spice", folder),
+        stop=edges[-1] + 0.25 * period, start=edges[SETTLE], end=edges[-1]))
+    log = run.ngspice(deck, folder / "dc.log")
+
+    columns = waves.read_wrdata(folder / "waves.data", ["time", "v(dout2)", "v(dout1)", "v(dout0)", "v(xdut.x1p)", "v(xdut.x1n)"])
+    time = columns["time"]
+    held = timing.code_instants(env["fclk"], SETTLE + WINDOW)
+    bits = [waves.logic_bits(waves.sample(time, columns[f"v(dout{bit})"], held), vdd) for bit in (2, 1, 0)]
+    codes = waves.codes_from_bits(*bits)
+    x1 = (waves.sample(time, columns["v(xdut.x1p)"], edges) - waves.sample(time, columns["v(xdut.x1n)"], edges)) / fullscale
+
+    # SWITCH RESISTANCE (R2)
+    switch = folder / "switch.sp"
+    switch.write_text(SWITCH_DECK.format(header=env["header"], netlist=env["netlist"], unit=UNIT_CURRENT))
+    switch_log = run.ngspice(switch, folder / "switch.log")
+    ron = max(run.measured(switch_log, "ron_p"), run.measured(switch_log, "ron_n"))
+
+    # MEASURED WINDOW
+    window = codes[SETTLE:]
+    before = codes[SETTLE - 1]
+    plain = measure.plain_mean(window)
+    k1 = measure.fit_k1(window, before, x1[SETTLE:])
+    balanced = measure.charge_balanced_mean(window, before, x1[SETTLE], x1[-1], k1)
+    supply = -run.measured(log, "supply_avg")
+
+    print(f"code_error_pct = {measure.code_error_pct(plain, dcin):.4f}")
+    print(f"mean_plain = {plain:.5f}")
+    print(f"mean_balanced = {balanced:.5f}")
+    print(f"k1_fit = {k1:.4f}")
+    print(f"idd_ma = {supply * 1e3:.4f}")
+    print(f"ron_ohm = {ron:.1f}")
+    print(f"ron_ru1_pct = {100 * ron / RU1:.4f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

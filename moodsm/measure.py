@@ -1,0 +1,117 @@
+import math
+
+import numpy as np
+
+LEVELS = 7                    # DAC units a side; codes run 0..7
+
+
+def _codes(codes):
+    values = np.asarray(codes)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("a code stream must be a non-empty list")
+    if not np.issubdtype(values.dtype, np.number):
+        raise ValueError("codes must be numbers")
+    if np.any(~np.isfinite(values)) or np.any(values != np.round(values)):
+        raise ValueError("codes must be whole numbers")
+    if values.min() < 0 or values.max() > LEVELS:
+        raise ValueError(f"codes must lie in 0..{LEVELS}")
+    return values.astype(int)
+
+
+def _finite(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not a finite number")
+    return value
+
+
+def code_to_fs(codes):
+    """Feedback level of each code, in units of full scale."""
+    return (2.0 * _codes(codes) - LEVELS) / LEVELS
+
+
+def plain_mean(codes):
+    return float(np.mean(code_to_fs(codes)))
+
+
+def charge_balanced_mean(codes, code_before, x1_first, x1_last, k1):
+    """Mean input seen by the loop over a window of N cycles.
+
+    x1_first and x1_last are int1's differential output (in units of full scale)
+    at the sampling edges that open and close the window. The DAC is NRZ and
+    delayed by half a period, so the code held before the window covers its
+    first half period and the last code only half of its own.
+    """
+    levels = code_to_fs(codes)
+    before = code_to_fs([code_before])[0]
+    k1 = _finite("k1", k1)
+    if k1 <= 0:
+        raise ValueError("k1 must be positive")
+    count = levels.size
+    integrator = (_finite("x1_last", x1_last) - _finite("x1_first", x1_first)) / (count * k1)
+    half_period = (before - levels[-1]) / (2.0 * count)
+    return float(levels.mean() + integrator + half_period)
+
+
+def fit_k1(codes, code_before, x1):
+    """int1's gain per period, fitted from its steps between sampling edges.
+
+    x1 holds int1's differential output (in units of full scale) at the N + 1
+    edges around N codes. Each step is k1 (u - v), with v the mean DAC level
+    over the period: half the code before and half the code of that cycle.
+    """
+    levels = code_to_fs(codes)
+    before = code_to_fs([code_before])[0]
+    x1 = np.asarray(x1, dtype=float)
+    if x1.ndim != 1 or x1.size != levels.size + 1 or np.any(~np.isfinite(x1)):
+        raise ValueError("x1 must hold one finite sample more than there are codes")
+    held = (np.concatenate([[before], levels[:-1]]) + levels) / 2
+    if np.ptp(held) == 0:
+        raise ValueError("the DAC level never changes, so k1 can't be fitted")
+    slope, _ = np.polyfit(held, np.diff(x1), 1)
+    if slope >= 0:
+        raise ValueError("int1 does not integrate against its DAC")
+    return float(-slope)
+
+
+def code_error_pct(mean, dcin):
+    return 100.0 * abs(_finite("mean", mean) - _finite("dcin", dcin))
+
+
+def sine_fit(samples, cycles_per_sample):
+    """Least-squares fit of offset + a cos + b sin at a known frequency.
+
+    Returns (amplitude, phase in radians, offset), in the samples' units.
+    """
+    values = np.asarray(samples, dtype=float)
+    if values.ndim != 1 or values.size < 4:
+        raise ValueError("a sine fit needs at least 4 samples")
+    if np.any(~np.isfinite(values)):
+        raise ValueError("samples must be finite")
+    step = _finite("cycles_per_sample", cycles_per_sample)
+    if not 0.0 < step < 0.5:
+        raise ValueError("the frequency must lie between DC and half the sample rate")
+    angle = 2.0 * np.pi * step * np.arange(values.size)
+    basis = np.column_stack([np.ones_like(angle), np.cos(angle), np.sin(angle)])
+    (offset, a, b), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(math.hypot(a, b)), float(math.atan2(-b, a)), float(offset)
+
+
+def amplitude_error_pct(amplitude, target):
+    return 100.0 * abs(_finite("amplitude", amplitude) - _finite("target", target))
+
+
+def peak_swing(reference, *waveforms):
+    """Largest excursion of any waveform from the reference level (a side)."""
+    if not waveforms:
+        raise ValueError("no waveform given")
+    reference = np.asarray(reference, dtype=float)
+    peaks = []
+    for waveform in waveforms:
+        values = np.asarray(waveform, dtype=float)
+        if values.ndim != 1 or values.size == 0 or np.any(~np.isfinite(values)):
+            raise ValueError("a waveform must be a non-empty list of finite numbers")
+        if reference.ndim and reference.shape != values.shape:
+            raise ValueError("the reference and the waveform differ in length")
+        peaks.append(float(np.max(np.abs(values - reference))))
+    return max(peaks)
