@@ -27,7 +27,7 @@ signoff/moodsm.toml`` unless a unit test is named.
        at vdd is barely on at ss, -40 C and moves the DAC1 gain by about 1 %.
      - Blocks dc_error at ss
      - pfet_01v8_lvt in a well tied to vrefp, Ron under 0.1 % of Ru1 at ss, -40 C.
-     - dc_error at ss. The Ron printout per corner waits for the model's block runs.
+     - dc prints ron_ohm and ron_ru1_pct from a block run of dacsw at every corner; dc_error at ss.
    * - R3
      - int2's output peaks between samples when the Rz step adds to the ramp (1.56 Vq at tt, up
        to 1.98 Vq at ff). With Vq = 0.5 V that is beyond the op-amp swing.
@@ -77,9 +77,10 @@ signoff/moodsm.toml`` unless a unit test is named.
    * - C1
      - The CMFB sense resistors and amplifier sit inside the op-amp, so the only break point was
        fbp/fbn. A common-mode probe there leaves the CMFB loop closed, and a CMFB loop with 20
-       degrees of margin could pass the 45 degree row.
+       degrees of margin could pass the 45 degree row. A scratch copy of stab1 at tt that probed
+       the common mode at fbp/fbn found a loop gain peaking at -26 dB with no crossover.
      - Hides a failing common-mode loop
      - The sense midpoint (sense) and the CMFB amplifier input (cmfb) are separate ports of
        int1, int2 and their op-amps. The modulator joins them; stab1 and stab2 break the
        common-mode loop there with Tian's method.
-     - cm_pm_opamp1 and cm_pm_opamp2.
+     - cm_pm_opamp1 and cm_pm_opamp2 (at tt, a 7.6 MHz crossover and 69.5 degrees for op-amp 1).

@@ -21,7 +21,32 @@ DACs switch half a period later. The resistor Rz in series with C2 cancels that 
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of `signoff run signoff/moodsm.toml` in `.ci/run` on a clean clone.
+Every figure is from the schematic netlists (with junction areas and estimated wire loads). Nothing
+is drawn or extracted yet, so the rows that the specification sets on the extracted netlist (noise
+and the first op-amp's phase margin) are printed on the schematic and their layout is pending.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Mean code error at +-0.5 FS, 128 cycles after 32 (transistors) | at most 1 | 0.2232 | % FS | ff dcin=-0.5 | met on the schematic |
+| Mean code error at +-0.5 FS with device mismatch (transistors) | at most 1 | 0.6696 | % FS | tt dcin=0.5 sample 2 | met on the schematic |
+| Fitted amplitude error of a -3 dBFS 125 kHz sine (transistors) | at most 1 | 0.117 | % FS | tt | met on the schematic |
+| Supply current at typical, references excluded (transistors) | at most 1.5 | 0.7745 | mA | tt dcin=0.0 | met on the schematic |
+| Mean code of model and transistors at three DC inputs | at most 0.5 | | % FS | | not measured (no model yet) |
+| Input-referred noise, 10 Hz to 125 kHz (.noise estimate) | at most 30 | 22.374 | uVrms | ff | met on the schematic |
+| First op-amp phase margin with its integrator load | at least 55 | 69.211 | deg | ff | met on the schematic |
+| First op-amp common-mode loop phase margin | at least 45 | 66.85 | deg | ff | met on the schematic |
+| Second op-amp phase margin with its integrator load | at least 55 | 69.226 | deg | ss | met on the schematic |
+| Second op-amp common-mode loop phase margin | at least 45 | 54.505 | deg | ff | met on the schematic |
+| Bias generator settling after a supply ramp | at most 20 | 0.298 | us | ss ramp_us=1 | met on the schematic |
+| SNDR at -3 dBFS, noise included (model) | at least 78 | | dB | | not measured (no model yet) |
+| In-band SFDR at -3 dBFS with the drawn DAC array's mismatch (model) | at least 80 | | dBc | | not measured (no model yet) |
+| Stretch: SFDR gain of rotation over thermometer order (model) | at least 20 | | dB | | not measured (no model yet) |
+| Stretch: SNDR at -3 dBFS at typical (model) | at least 82 | | dB | | not measured (no model yet) |
+| Logic bench failures, reset unknowns, flow slack and violations | 0, 0, 0 ns, 0 | | | | not measured (not built yet) |
+
+The verdict of that run is SIGNOFF OPEN: every row that is not met is on the pending list. The
+datasheet (doc/datasheet.md) has the figures of each corner.
 
 ## Commands
 
@@ -61,8 +86,17 @@ reason why there is none.
 | benches/ | ngspice decks and the dc and sine measurement scripts |
 | moodsm/ | measurement code (sine fit, plain and charge-balanced means), with tests in tests/ |
 | signoff/ | the configuration, its copy of the locked limits, and the pending list |
+| tests/ | unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| tools/ | the script that draws the datasheet's plot |
 | doc/ | datasheet, design review table and design notes |
 
 ## CPU time
 
-CPU_TIME
+One 160-cycle whole-modulator run, the dc bench at tt with dcin = -0.5, took 337 s of CPU on one
+core in the CI run (printed as cpu_s), against a budget of 6 minutes. The other tt runs of that
+bench took 292 to 376 s. d_cosim and the clock edges force short time steps, so the transient runs
+with a 2 ns step ceiling. In one run at tt (dcin = 0.5) that gave the same plain mean, a
+charge-balanced mean within 0.00001 FS and a supply current within 0.02 % of a 0.5 ns ceiling, for
+15 % less CPU time.
+
+CI_TIME
