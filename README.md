@@ -92,11 +92,12 @@ reason why there is none.
 
 ## CPU time
 
-One 160-cycle whole-modulator run, the dc bench at tt with dcin = -0.5, took 337 s of CPU on one
+One 160-cycle whole-modulator run, the dc bench at tt with dcin = -0.5, took 321 s of CPU on one
 core in the CI run (printed as cpu_s), against a budget of 6 minutes. The other tt runs of that
-bench took 292 to 376 s. d_cosim and the clock edges force short time steps, so the transient runs
-with a 2 ns step ceiling. In one run at tt (dcin = 0.5) that gave the same plain mean, a
+bench, mismatch samples included, took 288 to 353 s. d_cosim and the clock edges force short time
+steps, so the transient runs with a 2 ns step ceiling. In one run at tt (dcin = 0.5) that gave the same plain mean, a
 charge-balanced mean within 0.00001 FS and a supply current within 0.02 % of a 0.5 ns ceiling, for
 15 % less CPU time.
 
-CI_TIME
+The whole of `.ci/run` took 899 s on a clean clone with 8 cores: the 15 dc runs, the sine run and
+the short benches took 876 s of it, and the two planted faults 12 s.
