@@ -70,6 +70,7 @@ def main():
         modulator=run.localise("netlist/moodsm.spice", folder), rig=run.localise("benches/rig.spice", folder),
         stop=edges[-1] + 0.25 * period, start=edges[SETTLE], end=edges[-1]))
     log = run.ngspice(deck, folder / "dc.log")
+    modulator_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     columns = waves.read_wrdata(folder / "waves.data", ["time", "v(dout2)", "v(dout1)", "v(dout0)", "v(xdut.x1p)", "v(xdut.x1n)"])
     time = columns["time"]
@@ -99,7 +100,7 @@ def main():
     print(f"idd_ma = {supply * 1e3:.4f}")
     print(f"ron_ohm = {ron:.1f}")
     print(f"ron_ru1_pct = {100 * ron / RU1:.4f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {modulator_cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -67,14 +67,8 @@ reason why there is none.
 
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| inp, inn | in | Differential input, 0.5 V common mode, 1.0 V differential full scale |
-| vrefp, vrefn | in | DAC and ladder references, 1.0 V and 0.0 V |
-| clk | in | 16 MHz clock, 50 % duty |
-| rst_n | in | Reset, active low. The DACs alternate codes 3 and 4 while it is held |
-| dout2, dout1, dout0 | out | Output code k = 0 to 7, feedback level (2k - 7)/7 of full scale |
-| vdd, vss | supply | 1.62 to 1.98 V |
+The top cell is `moodsm vdd vss vrefp vrefn inp inn clk rst_n dout2 dout1 dout0`. The datasheet
+(doc/datasheet.md) gives the function of each port and the operating conditions.
 
 ## Layout of the repository
 
