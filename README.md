@@ -86,12 +86,15 @@ The top cell is `moodsm vdd vss vrefp vrefn inp inn clk rst_n dout2 dout1 dout0`
 
 ## CPU time
 
-One 160-cycle whole-modulator run, the dc bench at tt with dcin = -0.5, took 321 s of CPU on one
-core in the CI run (printed as cpu_s), against a budget of 6 minutes. The other tt runs of that
-bench, mismatch samples included, took 288 to 353 s. d_cosim and the clock edges force short time
-steps, so the transient runs with a 2 ns step ceiling. In one run at tt (dcin = 0.5) that gave the same plain mean, a
-charge-balanced mean within 0.00001 FS and a supply current within 0.02 % of a 0.5 ns ceiling, for
-15 % less CPU time.
+One 160-cycle whole-modulator run, the dc bench at tt with dcin = -0.5, took 324 s of CPU on one
+core in the CI run (printed as cpu_s), against the plan's budget of 6 minutes. The other tt runs of
+that bench took 345 to 409 s, so six of the nine exceeded the budget in that run. The same runs
+took 288 to 353 s in an earlier CI run of the same design, so the figure moves by 10 to 20 % with
+the load on the machine.
 
-The whole of `.ci/run` took 899 s on a clean clone with 8 cores: the 15 dc runs, the sine run and
-the short benches took 876 s of it, and the two planted faults 12 s.
+d_cosim and the clock edges force short time steps, so the transient runs with a 2 ns step
+ceiling. In one run at tt (dcin = 0.5) that gave the same plain mean, a charge-balanced mean within
+0.00001 FS and a supply current within 0.02 % of a 0.5 ns ceiling, for 15 % less CPU time.
+
+The whole of `.ci/run` took 1030 s on a clean clone with 8 cores: the 15 dc runs, the sine run and
+the short benches took 1006 s of it, and the two planted faults 10 s.
