@@ -21,7 +21,7 @@ rrefn vrefn_board vrefn 5
 crefn vrefn 0 1n
 
 * REFERENCE TAPS
-xladder vrefp vrefn t0 t1 t2 vcm t4 t5 t6 ladder
+xladder vrefp vrefn t0 t1 t2 vcm t4 t5 t6 vss ladder
 
 * BIAS
 xbias ib1 ib2 vdd vss bias

@@ -4,6 +4,7 @@ moodsm startup bench: bias generator from a supply ramp of ramp_us, loaded by bo
 .csparam stop_time={stop_time}
 .csparam max_step={max_step}
 .csparam vdd_final={vdd}
+.csparam ramp_end={ramp_us*1e-6}
 
 * SUPPLY AND REFERENCES
 * the references come from the board and are up before vdd
@@ -63,17 +64,19 @@ let ib1_ua = ib1_final*1e6
 let ib2_ua = ib2_final*1e6
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
+* A bias that never starts is given the whole span simulated after the ramp, so it fails the row.
 if ib1_final < 5e-6 or ib2_final < 5e-6
-  echo "startup: a bias current ends under half of its 10 uA design value, so no figure is printed"
-  quit 1
-end
-let outside1 = abs(ib1 - ib1_final) gt 0.05*ib1_final
-let outside2 = abs(ib2 - ib2_final) gt 0.05*ib2_final
-let last1 = vecmax(time*outside1)
-let last2 = vecmax(time*outside2)
-let settle = (max(last1, last2) - t90)*1e6
-if settle < 0
-  let settle = 0
+  echo "startup: the bias never started, a current ends under half of its 10 uA design value"
+  let settle = ($&stop_time - $&ramp_end)*1e6
+else
+  let outside1 = abs(ib1 - ib1_final) gt 0.05*ib1_final
+  let outside2 = abs(ib2 - ib2_final) gt 0.05*ib2_final
+  let last1 = vecmax(time*outside1)
+  let last2 = vecmax(time*outside2)
+  let settle = (max(last1, last2) - t90)*1e6
+  if settle < 0
+    let settle = 0
+  end
 end
 echo "settle_us = $&settle"
 

@@ -35,5 +35,8 @@ T {t5} 55 94 0 1 0.2 0.2 {}
 B 5 77.5 117.5 82.5 122.5 {name=t6 dir=out}
 L 4 60 120 80 120 {}
 T {t6} 55 114 0 1 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vss dir=inout}
+L 4 -80 120 -60 120 {}
+T {vss} -55 114 0 0 0.2 0.2 {}
 T {@symname} 0 145 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -40 0 0 0.25 0.25 {hcenter=true}

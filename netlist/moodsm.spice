@@ -4,7 +4,7 @@
 
 * BIAS AND REFERENCES
 xbias ib1 ib2 vdd vss bias
-xladder vrefp vrefn t0 t1 t2 vcm t4 t5 t6 ladder
+xladder vrefp vrefn t0 t1 t2 vcm t4 t5 t6 vss ladder
 
 * FIRST INTEGRATOR
 xint1 inp inn d1p0 d1p1 d1p2 d1p3 d1p4 d1p5 d1p6
