@@ -10,7 +10,7 @@ SHELL      := /bin/bash
 
 .PHONY: all netlist logic demo test unit signoff clean
 
-all: netlist logic demo
+all: netlist logic layout demo
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -33,8 +33,33 @@ build/vl/dwa.so: rtl/dwa.sv
 	cd build/vl && ngspice vlnggen -- -Wall dwa.v > vlnggen.log 2>&1
 	@test -s $@ || { tail -20 build/vl/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 
+# LAYOUT
+# magic stops a script at a Tcl error and still exits 0, so a stale GDS is removed first and a
+# missing one fails
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+layout: build/gds/int1.gds
+
+build/gds/int1.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > build/gds/int1.log 2>&1
+	@test -s $@ || { tail -20 build/gds/int1.log; echo "magic wrote no GDS for int1"; exit 1; }
+
+layout-plot: doc/img/int1_layout.png
+
+doc/img/int1_layout.png: build/gds/int1.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@
+
+# SWEEPS
+# longer than CI; results are recorded in doc/
+.PHONY: cpu-compare
+cpu-compare:
+	bash tools/cpu_compare.sh
+
 # DEMO
-demo: netlist logic
+demo: netlist logic layout
 	signoff sim signoff/moodsm.toml sine --corner tt
 
 # TESTS
@@ -43,7 +68,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist logic
+signoff: netlist logic layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

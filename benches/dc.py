@@ -43,10 +43,37 @@ DECK = """* moodsm dc bench, dcin = {dcin}
 .include {modulator}
 .include {rig}
 .param u_dc={{dcin*fullscale}} u_amp=0 u_freq={fclk}
+
+* SOLVER
+* KLU, a 1 pC charge tolerance and a 4 ns step ceiling, so that the edges of the small clock and
+* logic nodes no longer set the step (doc/notes/sim-transient-cost.md)
+.option klu chgtol=1e-12
+
+* OFFSET AND GAIN SERVO (R7)
+* Used by the operating point alone, with the clock low and the logic at its power-up code: a
+* servo pulls current from int1's input pins to hold its output at zero. Its gain is zeroed
+* before the transient.
+gservo 0 servo xdut.x1p xdut.x1n 1e-3
+rservo servo 0 1e9 noisy=0
+gservo_p inp 0 servo 0 1e-3
+gservo_n 0 inn servo 0 1e-3
+
 .control
 set num_threads=1
+op
+let op_u = v(inp) - v(inn)
+let op_vd = v(xdut.xint1.vgp) - v(xdut.xint1.vgn)
+let op_x1 = v(xdut.x1p) - v(xdut.x1n)
+let op_fs = v(vrefp) - v(vrefn)
+let op_units = (v(xdut.sel1_0) + v(xdut.sel1_1) + v(xdut.sel1_2) + v(xdut.sel1_3) + v(xdut.sel1_4) + v(xdut.sel1_5) + v(xdut.sel1_6))/v(vdd)
+echo "op_u = $&op_u"
+echo "op_vd = $&op_vd"
+echo "op_x1 = $&op_x1"
+echo "op_fs = $&op_fs"
+echo "op_units = $&op_units"
+alter @gservo[gain] = 0
 save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n) i(vsupply)
-tran 2n {stop}
+tran 2n {stop} 0 4n
 meas tran supply_avg avg i(vsupply) from={start} to={end}
 set wr_singlescale
 set wr_vecnames
@@ -85,6 +112,13 @@ def main():
     switch_log = run.ngspice(switch, folder / "switch.log")
     ron = max(run.measured(switch_log, "ron_p"), run.measured(switch_log, "ron_n"))
 
+    # OFFSET AND GAIN (R7)
+    units = run.measured(log, "op_units")
+    if abs(units - round(units)) > 0.05 or abs(run.measured(log, "op_x1")) > 1e-3:
+        raise SystemExit("the servo operating point did not settle at a whole code with int1 at zero")
+    level = (2 * round(units) - measure.LEVELS) / measure.LEVELS * run.measured(log, "op_fs")
+    offset, gain_error = measure.offset_and_gain(run.measured(log, "op_u"), run.measured(log, "op_vd"), level)
+
     # MEASURED WINDOW
     window = codes[SETTLE:]
     before = codes[SETTLE - 1]
@@ -98,6 +132,8 @@ def main():
     print(f"mean_balanced = {balanced:.5f}")
     print(f"k1_fit = {k1:.4f}")
     print(f"idd_ma = {supply * 1e3:.4f}")
+    print(f"opamp1_offset_mv = {offset * 1e3:.4f}")
+    print(f"dac1_gain_error_pct = {gain_error * 100:.4f}")
     print(f"ron_ohm = {ron:.1f}")
     print(f"ron_ru1_pct = {100 * ron / RU1:.4f}")
     print(f"cpu_s = {modulator_cpu:.1f}")

@@ -530,51 +530,3 @@ C {devices/lab_pin.sym} 540 1200 0 0 {name=l153 sig_type=std_logic lab=ptd}
 C {devices/lab_pin.sym} 580 1170 0 1 {name=l154 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1200 0 1 {name=l155 sig_type=std_logic lab=vdd}
 T {CMFB part of the tail} 500 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1200 0 0 {name=CW_outp
-m=1
-value=20f}
-C {devices/lab_pin.sym} 840 1170 0 0 {name=l156 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 840 1230 0 0 {name=l157 sig_type=std_logic lab=vss}
-T {wire-load estimate} 780 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1120 1200 0 0 {name=CW_outn
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1120 1170 0 0 {name=l158 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1120 1230 0 0 {name=l159 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1060 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 1200 0 0 {name=CW_o1p
-m=1
-value=8f}
-C {devices/lab_pin.sym} 1400 1170 0 0 {name=l160 sig_type=std_logic lab=o1p}
-C {devices/lab_pin.sym} 1400 1230 0 0 {name=l161 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1340 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 1200 0 0 {name=CW_o1n
-m=1
-value=8f}
-C {devices/lab_pin.sym} 1680 1170 0 0 {name=l162 sig_type=std_logic lab=o1n}
-C {devices/lab_pin.sym} 1680 1230 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1620 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 1200 0 0 {name=CW_fp
-m=1
-value=8f}
-C {devices/lab_pin.sym} 1960 1170 0 0 {name=l164 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 1960 1230 0 0 {name=l165 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1900 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1440 0 0 {name=CW_fn
-m=1
-value=8f}
-C {devices/lab_pin.sym} 0 1410 0 0 {name=l166 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l167 sig_type=std_logic lab=vss}
-T {wire-load estimate} -60 1490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 280 1440 0 0 {name=CW_sense
-m=1
-value=5f}
-C {devices/lab_pin.sym} 280 1410 0 0 {name=l168 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 280 1470 0 0 {name=l169 sig_type=std_logic lab=vss}
-T {wire-load estimate} 220 1490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 1440 0 0 {name=CW_tail
-m=1
-value=8f}
-C {devices/lab_pin.sym} 560 1410 0 0 {name=l170 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 560 1470 0 0 {name=l171 sig_type=std_logic lab=vss}
-T {wire-load estimate} 500 1490 0 0 0.2 0.2 {}

@@ -115,3 +115,42 @@ def peak_swing(reference, *waveforms):
             raise ValueError("the reference and the waveform differ in length")
         peaks.append(float(np.max(np.abs(values - reference))))
     return max(peaks)
+
+
+def offset_and_gain(u, vd, level):
+    """Op-amp 1 offset and DAC1 gain from int1 held at zero output (R7).
+
+    u is the differential input at int1's pins, vd the op-amp's differential
+    input and level the ideal DAC1 level, all in volts. Charge balance at the
+    virtual grounds gives u - vd = g (level + vd) with g = 7 Rin / Ru1, switch
+    resistance included. Returns (offset in volts, DAC1 gain error g - 1).
+    """
+    u, vd, level = _finite("u", u), _finite("vd", vd), _finite("level", level)
+    if abs(level + vd) < 1e-3 * max(abs(u), 1e-3):
+        raise ValueError("the DAC level is too close to zero to fit the gain")
+    gain = (u - vd) / (level + vd)
+    if gain <= 0:
+        raise ValueError("the input does not balance the DAC")
+    return vd, gain - 1.0
+
+
+def thresholds():
+    """The quantizer's decision levels, in units of full scale: comparator j trips at (j - 3) / 14."""
+    return (np.arange(LEVELS) - 3) / 14.0
+
+
+def threshold_margin(samples, levels):
+    """Smallest distance of any sample from any decision level."""
+    samples, levels = np.asarray(samples, dtype=float), np.asarray(levels, dtype=float)
+    if samples.ndim != 1 or samples.size == 0 or levels.size == 0 or np.any(~np.isfinite(samples)):
+        raise ValueError("samples and levels must be non-empty lists of finite numbers")
+    return float(np.min(np.abs(samples[:, None] - levels[None, :])))
+
+
+def first_difference(codes, others):
+    """Index of the first cycle whose codes differ, or None where the streams agree."""
+    codes, others = _codes(codes), _codes(others)
+    if codes.size != others.size:
+        raise ValueError("the code streams differ in length")
+    differ = np.flatnonzero(codes != others)
+    return int(differ[0]) if differ.size else None

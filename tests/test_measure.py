@@ -140,3 +140,47 @@ def test_fit_k1_scales_and_refuses_a_flat_or_reversed_stream():
         measure.fit_k1([4] * 8, 4, [0.1 * i for i in range(9)])
     with pytest.raises(ValueError):
         measure.fit_k1(case["codes"], case["code_before"], case["x1"][:-1])
+
+
+# OFFSET AND DAC1 GAIN (R7)
+@pytest.mark.parametrize("gain, offset, level", [(1.01, 0.5e-3, -1.0), (0.99, -0.5e-3, -1.0), (1.002, 2e-3, 3 / 7)])
+def test_offset_and_gain_known_answers(gain, offset, level):
+    u = offset + gain * (level + offset)
+    found_offset, found_error = measure.offset_and_gain(u, offset, level)
+    assert found_offset == pytest.approx(offset, abs=1e-12)
+    assert found_error == pytest.approx(gain - 1.0, abs=1e-12)
+
+
+def test_offset_and_gain_keeps_the_sign_of_a_weak_dac():
+    # a DAC1 unit 1 % high in resistance gives 1 % less feedback
+    _, error = measure.offset_and_gain(-1.0 / 1.01, 0.0, -1.0)
+    assert error == pytest.approx(1 / 1.01 - 1, rel=1e-9)
+    assert error < 0
+
+
+@pytest.mark.parametrize("arguments", [(0.1, 0.0, 0.0), (float("nan"), 0.0, -1.0), (1.0, 0.0, -1.0), (0.5, None, -1.0)])
+def test_offset_and_gain_rejects_garbled_input(arguments):
+    with pytest.raises((ValueError, TypeError)):
+        measure.offset_and_gain(*arguments)
+
+
+# DECISIONS (L3)
+def test_thresholds_and_margin():
+    levels = measure.thresholds()
+    assert list(levels * 14) == pytest.approx([-3, -2, -1, 0, 1, 2, 3])
+    assert measure.threshold_margin([0.03, -0.2], levels) == pytest.approx(abs(-0.2 + 3 / 14))
+    assert measure.threshold_margin([-0.2, 0.03], levels) == pytest.approx(abs(-0.2 + 3 / 14))
+    with pytest.raises(ValueError):
+        measure.threshold_margin([], levels)
+    with pytest.raises(ValueError):
+        measure.threshold_margin([math.nan], levels)
+
+
+def test_first_difference():
+    assert measure.first_difference([3, 4, 5], [3, 4, 5]) is None
+    assert measure.first_difference([3, 4, 5, 5], [3, 4, 6, 5]) == 2
+    assert measure.first_difference([3, 4, 6, 5], [3, 4, 5, 5]) == 2
+    with pytest.raises(ValueError):
+        measure.first_difference([3, 4], [3, 4, 5])
+    with pytest.raises(ValueError):
+        measure.first_difference([3, 9], [3, 4])
