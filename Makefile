@@ -58,6 +58,26 @@ doc/img/int1_layout.png: build/gds/int1.gds tools/plot_layout.py
 cpu-compare:
 	bash tools/cpu_compare.sh
 
+# Crossed corners (doc/crossed_corners.md): each block's shortest bench once at each crossing of
+# sweeps/crossed.toml. Every run keeps its log and its spec/ folder under $(CROSSED_DIR), and the
+# sweep goes on past a failed run, so that every failure is recorded.
+CROSSED_DIR     ?= build/crossed
+CROSSED_JOBS    ?= 2
+CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_hot ff_lowvdd \
+                   ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
+CROSSED_BENCHES := comparator ladder clkgen dacsw startup stab1 stab2 noise kick
+CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=$(CROSSED_DIR)/$(bench).%.log))
+
+.PHONY: crossed
+crossed: netlist layout
+	@rm -rf $(CROSSED_DIR) && mkdir -p $(CROSSED_DIR)
+	@$(MAKE) --no-print-directory -k -j$(CROSSED_JOBS) $(CROSSED_RUNS); status=$$?; \
+	  grep -h "^row \|: ngspice\|failed, see" $(CROSSED_DIR)/*.log; exit $$status
+
+$(CROSSED_DIR)/%.log:
+	signoff sim sweeps/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+	  --out $(CROSSED_DIR)/$* > $@ 2>&1 || { echo "$*: failed, see $@"; exit 1; }
+
 # DEMO
 demo: netlist logic layout
 	signoff sim signoff/moodsm.toml sine --corner tt

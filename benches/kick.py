@@ -8,6 +8,7 @@ from moodsm import measure, run, timing, waves  # noqa: E402
 
 CYCLES = 96
 AMPLITUDE = 0.707946       # -3 dBFS
+CM_RANGE = 0.1             # V of int2 common mode either side of vincm
 NAMES = ["time", "v(dout2)", "v(dout1)", "v(dout0)", "v(xdut.x2p)", "v(xdut.x2n)"]
 
 DECK = """* moodsm kick bench, {variant} quantizer inputs
@@ -68,33 +69,46 @@ def simulate(variant, modulator, env, folder, stop):
     held = timing.code_instants(env["fclk"], CYCLES)
     bits = [waves.logic_bits(waves.sample(time, columns[f"v(dout{bit})"], held), float(env["vdd"])) for bit in (2, 1, 0)]
     rising = timing.edges(env["fclk"], CYCLES)
-    x2 = waves.sample(time, columns["v(xdut.x2p)"], rising) - waves.sample(time, columns["v(xdut.x2n)"], rising)
-    return waves.codes_from_bits(*bits), x2
+    x2p, x2n = (waves.sample(time, columns[f"v(xdut.{name})"], rising) for name in ("x2p", "x2n"))
+    return waves.codes_from_bits(*bits), x2p - x2n, (x2p + x2n) / 2
 
 
 def main():
-    env = run.environment("dir", "header", "netlist", "fclk", "vdd", "vrefp", "vrefn")
+    env = run.environment("dir", "header", "netlist", "fclk", "vdd", "vrefp", "vrefn", "vincm")
     folder = pathlib.Path(env["dir"])
     period = 1 / float(env["fclk"])
     fullscale = float(env["vrefp"]) - float(env["vrefn"])
     stop = timing.edges(env["fclk"], CYCLES + 1)[-1] + 0.25 * period
 
     modulator = run.localise("netlist/moodsm.spice", folder)
-    codes, x2 = simulate("direct", modulator, env, folder, stop)
-    codes_buffered, x2_buffered = simulate("buffered", buffered(modulator, folder), env, folder, stop)
+    codes, x2, cm = simulate("direct", modulator, env, folder, stop)
+    codes_buffered, x2_buffered, cm_buffered = simulate("buffered", buffered(modulator, folder), env, folder, stop)
+    thresholds = measure.thresholds() * fullscale
 
     # Decisions are compared from reset up to the first one that differs, after which the two
-    # loops part. The int2 outputs are compared at the rising edges up to that decision.
+    # loops part. x2_step is the change of the int2 difference from one rising edge to the next,
+    # which is what one cycle of kicks adds.
     moved = measure.first_difference(codes, codes_buffered)
     same = CYCLES if moved is None else moved
-    compared = slice(0, same + 1)
-    thresholds = measure.thresholds() * fullscale
+    shift = (x2 - x2_buffered)[:same + 1]
     print(f"cycles_same = {same}")
-    print(f"x2_shift_mv = {1e3 * max(abs(x2[compared] - x2_buffered[compared])):.4f}")
-    print(f"x2_margin_mv = {1e3 * measure.threshold_margin(x2_buffered[compared], thresholds):.4f}")
-    if moved is not None:
-        print(f"moved_shift_mv = {1e3 * abs(x2[moved] - x2_buffered[moved]):.4f}")
-        print(f"moved_margin_mv = {1e3 * measure.threshold_margin(x2_buffered[moved:moved + 1], thresholds):.4f}")
+    print(f"x2_shift_mv = {1e3 * max(abs(shift)):.4f}")
+    if shift.size > 1:
+        print(f"x2_step_mv = {1e3 * max(abs(shift[1:] - shift[:-1])):.4f}")
+
+    # Each run's decisions are judged against the code that int2's output at the rising edge calls
+    # for. Where int2's common mode lies more than CM_RANGE from vincm (int2 clipped after reset),
+    # the comparators' two input pairs leave their range, so those cycles are counted apart.
+    for name, run_codes, run_x2, run_cm in (("", codes, x2, cm), ("_buffered", codes_buffered, x2_buffered, cm_buffered)):
+        inside = abs(run_cm - float(env["vincm"])) <= CM_RANGE
+        count, error = measure.decision_errors(run_x2[inside], run_codes[inside], thresholds)
+        print(f"wrong_decisions{name} = {count}")
+        print(f"decision_error{name}_mv = {1e3 * error:.4f}")
+        if not inside.all():
+            count, error = measure.decision_errors(run_x2[~inside], run_codes[~inside], thresholds)
+            print(f"cycles_outside{name} = {int((~inside).sum())}")
+            print(f"wrong_outside{name} = {count}")
+            print(f"decision_error_outside{name}_mv = {1e3 * error:.4f}")
 
 
 if __name__ == "__main__":

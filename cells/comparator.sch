@@ -255,8 +255,8 @@ C {lab_pin.sym} 440 1200 0 0 {name=l56 sig_type=std_logic lab=tlb}
 T {same as the inp device} 360 1260 0 0 0.2 0.2 {}
 T {LATCH} -60 1390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=M15
-L=0.35
-W=10
+L=0.7
+W=20
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -272,8 +272,8 @@ C {lab_pin.sym} 20 1470 0 0 {name=l59 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 20 1500 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {well at vdd keeps it off until xa nears 0.6 V} -60 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1500 0 0 {name=M16
-L=0.35
-W=10
+L=0.7
+W=20
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -287,7 +287,7 @@ C {lab_pin.sym} 440 1530 0 0 {name=l61 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 400 1500 0 1 {name=l62 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 440 1470 0 0 {name=l63 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 440 1500 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {W for offset, short L for speed} 360 1560 0 0 0.2 0.2 {}
+T {20 x 0.7 um, as M15: at 85 C this pair led the offset} 360 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1500 0 0 {name=M17
 L=0.3
 W=1
@@ -393,7 +393,7 @@ T {reset, minimum size} 1200 1860 0 0 0.2 0.2 {}
 T {SET-RESET LATCH  qp = nand(nb, qn), qn = nand(na, qp)} -60 1990 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M23
 L=0.15
-W=0.42
+W=1.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -407,10 +407,10 @@ C {lab_pin.sym} 20 2070 0 0 {name=l89 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 2100 0 1 {name=l90 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 20 2130 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {light load on oa} -60 2160 0 0 0.2 0.2 {}
+T {strong: trips at 0.6 to 0.9 V, under oa's 1.1 V top at 1.98 V} -60 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2100 0 0 {name=M24
 L=0.15
-W=0.84
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -424,10 +424,10 @@ C {lab_pin.sym} 440 2130 0 0 {name=l93 sig_type=std_logic lab=na}
 C {lab_pin.sym} 400 2100 0 1 {name=l94 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 440 2070 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 2100 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {light load on oa} 360 2160 0 0 0.2 0.2 {}
+T {weak, skews the trip point low} 360 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2100 0 0 {name=M25
 L=0.15
-W=0.42
+W=1.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -441,10 +441,10 @@ C {lab_pin.sym} 860 2070 0 0 {name=l97 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 820 2100 0 1 {name=l98 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 860 2130 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 2100 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {light load on ob} 780 2160 0 0 0.2 0.2 {}
+T {same as M23} 780 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 2100 0 0 {name=M26
 L=0.15
-W=0.84
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -458,7 +458,7 @@ C {lab_pin.sym} 1280 2130 0 0 {name=l101 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1240 2100 0 1 {name=l102 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1280 2070 0 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 2100 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {light load on ob} 1200 2160 0 0 0.2 0.2 {}
+T {same as M24} 1200 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=M27
 L=0.15
 W=0.84

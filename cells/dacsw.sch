@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 1460 -90 2 0 {name=l51 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 1460 -120 2 0 {name=l52 sig_type=std_logic lab=vrefp}
 T {lvt in a well at vrefp, Ron 191 ohm at ss and -40 C (under 0.1 % of Ru1)} 1530 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M14
-W=5
+W=7
 L=0.15
 nf=1
 mult=1
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 1460 -30 2 0 {name=l53 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l54 sig_type=std_logic lab=op_ngate}
 C {devices/lab_pin.sym} 1460 30 2 0 {name=l55 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1460 0 2 0 {name=l56 sig_type=std_logic lab=vss}
-T {Ron 179 ohm at ss, 211 ohm at ff and 85 C} 1530 -10 0 0 0.2 0.2 {}
+T {W for Ron under 0.1 % of Ru1 at ff, 1.62 V and 85 C, the weakest gate drive} 1530 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 140 0 0 {name=M15
 W=60
 L=0.35
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1460 170 2 0 {name=l59 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1460 140 2 0 {name=l60 sig_type=std_logic lab=vrefp}
 T {as M13, on side} 1530 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=M16
-W=5
+W=7
 L=0.15
 nf=1
 mult=1

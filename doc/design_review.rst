@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan of moodsm was reviewed before design began, and again for the common-mode loop break
-point. Each finding below was shown with a failing case and fixed in the plan or the circuit. The
-last column names the test or run of this project that covers it. Runs are ``signoff run
-signoff/moodsm.toml`` unless a unit test is named.
+The plan of moodsm was reviewed before design began, again for the common-mode loop break
+point, and once more after the first whole-modulator landing (L1 to L5); X1 to X5 are the cases
+that failed at the crossed corners (doc/crossed_corners.md). Each finding below was shown with a
+failing case and fixed in the plan or the circuit, or, where the Fix column says so, listed on
+signoff/pending. The last column names the test or run of this project that covers it. Runs are
+``signoff run signoff/moodsm.toml`` unless a unit test or another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +86,84 @@ signoff/moodsm.toml`` unless a unit test is named.
        int1, int2 and their op-amps. The modulator joins them; stab1 and stab2 break the
        common-mode loop there with Tian's method.
      - cm_pm_opamp1 and cm_pm_opamp2 (at tt, a 7.6 MHz crossover and 69.5 degrees for op-amp 1).
+   * - L1
+     - The startup bench quit without a figure when a bias current ended under half of its 10 uA
+       design value, so a bias that never starts was a bench error and not a failed row. The
+       planted start-up fault was a listed miss at tt and ss.
+     - Hides a start-up failure
+     - A dead bias now prints settle_us as the span simulated after the ramp (50 us) and the log
+       says that the bias never started.
+     - The bias_kick_gate fault, caught by bias_startup at tt, ss and ff.
+   * - L2
+     - The 160-cycle whole-modulator run took 324 to 409 s of CPU, and 908 to 966 s on a loaded
+       machine of the same kind, so a 2-core machine would need about two hours for CI. The
+       extracted int1 made the deck slower still (626 s at tt on the default solver).
+     - Risk to every landing
+     - The transient decks run on KLU with a 1 pC charge tolerance and a 4 ns step ceiling
+       (doc/notes/sim-transient-cost.md). The means and the supply current stay within the
+       spread that the chaotic code stream gives on the default solver.
+     - ``make cpu-compare`` runs the dc bench at tt on the first landing's design and on this
+       one side by side; dc prints cpu_s. The README records the ratio.
+   * - L3
+     - int2's outputs are kicked 0.17 V in common mode for 2 ns at each comparator reset, and
+       whether a decision moves at a crossed corner was not shown.
+     - May cost SNDR at a crossing
+     - None at the comparator or op-amp 2: judged each against its own int2 output at the rising
+       edge, the kicked runs' wrong decisions were off by 19.4 mV at most over the ten crossings,
+       the buffered runs' by 32.8 mV, so the kick moves no decision beyond what the unkicked
+       quantizer does. That scatter is over the 5 mV comparator budget and is X5.
+     - The kick bench (benches/kick.py) in ``make crossed``; doc/crossed_corners.md, Kick on int2.
+   * - L4
+     - Op-amp 2's common-mode loop had 54.5 degrees at ff against 45, the least margin of the four
+       loops, and the crossings were not run.
+     - Margin
+     - None needed: stab2 gives 53.9 degrees or more at the ten crossings (least at ss transistors
+       with low resistors and capacitors, 1.98 V, 85 C), against the 50 asked for.
+     - stab2 in ``make crossed``; cm_pm_opamp2 at tt, ss and ff in CI.
+   * - L5
+     - The ladder's resistor bodies were tied to vrefn, which is not the substrate net that a
+       layout gives them, so LVS of a drawn ladder could not match.
+     - Blocks a later layout
+     - The ladder has a vss port for its resistor bodies and its wire loads.
+     - The ladder netlist (build/netlist/ladder.spice) and every bench that instantiates it.
+   * - X1
+     - At ff transistors with low resistors, 1.62 V and 85 C, the switch to vrefn read 235.7 ohm
+       against an Ru1 of 223.7 kOhm, 0.105 % where the DC-error budget allows 0.1 %.
+     - Costs dc_error margin
+     - M14 and M16 of dacsw from 5 to 7 um (doc/notes/crossed-dacsw-ron-ratio.md); 0.069 % there.
+     - dacsw in ``make crossed``; dc prints ron_ru1_pct at tt, ss and ff.
+   * - X2
+     - At fs, 1.98 V, 85 C two decisions of one mismatch sample never reached q: the comparator's
+       outputs rise only to about 1.1 V, under its inverters' 1.09 V trip point. In the modulator
+       the same corner gave codes up to two low while int2 was clipped after reset.
+     - Wrong codes
+     - Inverters M23 to M26 skewed to trip at 0.60 to 0.90 V
+       (doc/notes/crossed-comparator-output-swing.md).
+     - The row comparator_decisions of sweeps/crossed.toml and wrong_outside of the kick bench,
+       both in ``make crossed``.
+   * - X3
+     - The comparator offset RMS of one mismatch sample was 5.63 mV at fs, 1.98 V, 85 C and
+       5.15 mV at ff transistors with high resistors, 1.98 V, 85 C, over the 5 mV budget.
+     - Costs SNDR margin
+     - The latch PMOS M15 and M16 from 10 x 0.35 to 20 x 0.7 um
+       (doc/notes/crossed-comparator-offset-hot.md); 4.76 mV at most, with the 1 mV decision
+       time up to 17.0 ns against 31.25.
+     - The row comparator_offset of sweeps/crossed.toml in ``make crossed``.
+   * - X4
+     - The ladder taps sit up to 19.6 mV low in common mode at the decision (fs, 1.98 V, 85 C),
+       over the 5 mV tap criterion at four crossings, because the comparators' charge returns
+       through the ladder's 35 ns common-mode time constant. The threshold errors stay under
+       0.7 mV.
+     - Criterion missed
+     - Not mended; listed on signoff/pending (crossed-ladder-tap-kick). The comparator bench sits
+       on the same kicked ladder, so its offsets (X3) include the effect.
+     - The ladder bench in ``make crossed`` (doc/notes/crossed-ladder-tap-kick.md).
+   * - X5
+     - In the modulator, decisions differ from the code that int2's output at the rising edge
+       calls for by up to 19.4 mV with the comparators on int2 and 32.8 mV through bench
+       buffers, against the 5 mV comparator budget.
+     - May cost SNDR
+     - Not mended; listed on signoff/pending (crossed-quantizer-scatter). The comparators decide
+       over 9 to 17 ns (1 mV) while int2 ramps, and the taps carry the common-mode sawtooth of X4; the
+       model must show what the scatter costs.
+     - The kick bench in ``make crossed``; doc/crossed_corners.md, Kick on int2.

@@ -147,6 +147,26 @@ def threshold_margin(samples, levels):
     return float(np.min(np.abs(samples[:, None] - levels[None, :])))
 
 
+def decision_errors(samples, codes, levels):
+    """Decisions that differ from the code that the samples call for.
+
+    The code of a sample is the number of levels under it. A wrong decision's error is the least
+    shift of its sample that gives the decided code, that is the distance to the farthest level
+    between the two codes. Returns the count of wrong decisions and their largest error (0 where
+    there are none).
+    """
+    samples, levels = np.asarray(samples, dtype=float), np.asarray(levels, dtype=float)
+    codes = _codes(codes)
+    if samples.ndim != 1 or samples.size != codes.size or levels.size == 0 or np.any(~np.isfinite(samples)):
+        raise ValueError("each decision needs one finite sample, and the levels must not be empty")
+    called = np.sum(samples[:, None] > levels[None, :], axis=1)
+    wrong = np.flatnonzero(called != codes)
+    if wrong.size == 0:
+        return 0, 0.0
+    errors = [np.max(np.abs(samples[i] - levels[min(called[i], codes[i]):max(called[i], codes[i])])) for i in wrong]
+    return int(wrong.size), float(max(errors))
+
+
 def first_difference(codes, others):
     """Index of the first cycle whose codes differ, or None where the streams agree."""
     codes, others = _codes(codes), _codes(others)

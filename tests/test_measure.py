@@ -184,3 +184,20 @@ def test_first_difference():
         measure.first_difference([3, 4], [3, 4, 5])
     with pytest.raises(ValueError):
         measure.first_difference([3, 9], [3, 4])
+
+
+def test_decision_errors():
+    levels = measure.thresholds()
+    # 0.03 calls for code 4 and -0.2 for code 1; the second decision is one code high
+    assert measure.decision_errors([0.03, -0.2], [4, 1], levels) == (0, 0.0)
+    count, margin = measure.decision_errors([0.03, -0.2], [4, 2], levels)
+    assert count == 1 and margin == pytest.approx(abs(-0.2 + 2 / 14))
+    # 0.5 calls for code 7, so a 5 needs a shift down past 2 / 14
+    count, margin = measure.decision_errors([0.03, -0.2, 0.5], [3, 2, 5], levels)
+    assert count == 3 and margin == pytest.approx(0.5 - 2 / 14)
+    with pytest.raises(ValueError):
+        measure.decision_errors([0.03], [4, 1], levels)
+    with pytest.raises(ValueError):
+        measure.decision_errors([math.nan], [4], levels)
+    with pytest.raises(ValueError):
+        measure.decision_errors([0.03], [9], levels)

@@ -52,10 +52,13 @@ datasheet (doc/datasheet.md) has the figures of each corner.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells, builds the logic library for d_cosim, and runs the sine demo at tt |
+| `make` | Netlists the xschem cells, builds the logic library for d_cosim, draws int1 (build/gds/int1.gds), and runs the sine demo at tt |
 | `make test` | Runs the unit tests, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs what it needs and calls `make test`.
+`.ci/run` installs what it needs and calls `make test`. Longer runs stay out of CI: `make crossed`
+runs each block's shortest bench at ten crossed corners (doc/crossed_corners.md), and
+`make cpu-compare` times the 160-cycle dc run against the first landing's (CPU time, below).
+`make layout-plot` draws doc/img/int1_layout.png from the built GDS.
 
 ## Sign-off
 
@@ -70,19 +73,37 @@ reason why there is none.
 The top cell is `moodsm vdd vss vrefp vrefn inp inn clk rst_n dout2 dout1 dout0`. The datasheet
 (doc/datasheet.md) gives the function of each port and the operating conditions.
 
+## Layout
+
+The first integrator is drawn in Magic by layout/int1.tcl (with layout/opamp1.tcl for its
+op-amp), from the kit's device generators and with no router: opamp1 with a common-centroid,
+interdigitated input pair and dummies, its fold sinks, loads and mirrors matched the same way,
+inside a guard ring; one res_high_po array holding Rin and the 14 DAC1 units, interleaved so that
+each side's units share a centroid, with dummy strips at both ends, every unit its own device split
+into equal 76.95 um segments; and C1 as common-centroid MIM units (ABBA) with symmetric routing.
+The cell is 295.95 x 264.83 um (78,376 um2). `signoff run signoff/int1.toml` checks DRC, LVS and
+the op-amp's phase margin with the extracted int1 alone (pm_int1), and every bench of
+signoff/moodsm.toml simulates the extracted int1.
+
+![int1 layout](doc/img/int1_layout.png)
+
+The picture is drawn by tools/plot_layout.py from build/gds/int1.gds (`make layout-plot`).
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics and symbols of the leaf cells: bias, int1 (with opamp1), int2 (with opamp2), dacsw, ladder, comparator, clkgen |
 | netlist/ | moodsm.spice, the hand-written modulator |
+| layout/ | Magic Tcl scripts that draw int1 and its op-amp |
 | rtl/ | dwa.sv, the rotation logic run in ngspice through d_cosim with Verilator |
-| benches/ | ngspice decks and the dc and sine measurement scripts |
-| moodsm/ | measurement code (sine fit, plain and charge-balanced means), with tests in tests/ |
-| signoff/ | the configuration, its copy of the locked limits, and the pending list |
+| benches/ | ngspice decks and the dc, sine and kick measurement scripts, and the block decks of the crossed corners |
+| moodsm/ | measurement code (sine fit, plain and charge-balanced means, offset and gain, decisions), with tests in tests/ |
+| signoff/ | the two configurations (moodsm, int1), their copies of the locked limits, and the pending list |
+| sweeps/ | crossed.toml, the crossed corners, outside CI |
 | tests/ | unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| tools/ | the script that draws the datasheet's plot |
-| doc/ | datasheet, design review table and design notes |
+| tools/ | the scripts that draw the plots, build the crossed-corner tables and time the dc run |
+| doc/ | datasheet, design review table, crossed corners and design notes |
 
 ## CPU time
 

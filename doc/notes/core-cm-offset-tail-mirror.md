@@ -16,4 +16,4 @@ shortfall became 89 mV.
 MC6 and MTC are now 10/1 and 40/1, the CMFB tail is 20 uA and the tail is split 40 uA fixed and
 40 uA controlled. stab1 now reports x1_cm_v = 0.487 (tt), 0.516 (ss) and 0.457 (ff). The ff
 value is still 43 mV low. The open-loop gain stays above 74 dB at the full swing there (checked
-with a scratch AC deck of each op-amp alone), so we left it for now.
+with a scratch AC deck of each op-amp alone), so it was left for now.

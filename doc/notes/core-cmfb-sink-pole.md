@@ -11,6 +11,6 @@ put a pole near 14 MHz, two times above the CM crossover.
 
 ## Fix
 
-We took the CMFB current out of the fold sinks altogether and steer part of the input tail
+The CMFB current came out of the fold sinks altogether and steers part of the input tail
 instead (see core-fold-sink-flicker.md). The same run now gives cm_pm_deg between 64.7 and 74.0
 across tt, ss and ff for both op-amps.
