@@ -102,8 +102,10 @@ signoff/pending. The last column names the test or run of this project that cove
      - The transient decks run on KLU with a 1 pC charge tolerance and a 4 ns step ceiling
        (doc/notes/sim-transient-cost.md). The means and the supply current stay within the
        spread that the chaotic code stream gives on the default solver.
-     - ``make cpu-compare`` runs the dc bench at tt on the first landing's design and on this
-       one side by side; dc prints cpu_s. The README records the ratio.
+     - ``make cpu-compare`` runs the dc bench at tt on the first landing's design, on the same
+       design with the new options and on this one side by side; dc prints cpu_s. On 2026-12-21
+       the ratios were 0.270 (options alone) and 0.470 (this design, int1 extracted); the README
+       records them.
    * - L3
      - int2's outputs are kicked 0.17 V in common mode for 2 ns at each comparator reset, and
        whether a decision moves at a crossed corner was not shown.

@@ -37,7 +37,7 @@ def main(folder, target):
     bottom.set_ylabel("differential output (V)")
     bottom.set_xlabel("clock cycle after settling")
     bottom.legend(loc="upper right", fontsize=8)
-    figure.suptitle("moodsm, -3 dBFS at fclk/128, tt, schematic", fontsize=10)
+    figure.suptitle("moodsm, -3 dBFS at fclk/128, tt, int1 extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
 

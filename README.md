@@ -21,32 +21,38 @@ DACs switch half a period later. The resistor Rz in series with C2 cancels that 
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/moodsm.toml` in `.ci/run` on a clean clone.
-Every figure is from the schematic netlists (with junction areas and estimated wire loads). Nothing
-is drawn or extracted yet, so the rows that the specification sets on the extracted netlist (noise
-and the first op-amp's phase margin) are printed on the schematic and their layout is pending.
+The table is spec/table.md of `signoff run signoff/moodsm.toml` in `.ci/run` on a clean clone of
+this tree (2026-12-21). int1 is simulated from its extracted layout in every run of that
+configuration (its build/signoff/moodsm/spec/*/cells.spice holds the 214 extracted resistor
+segments), and every other cell from its schematic with junction areas and estimated wire loads.
+signoff's status says "on the schematic" for these mixed netlists; the Netlist column says which
+cells were drawn.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Mean code error at +-0.5 FS, 128 cycles after 32 (transistors) | at most 1 | 0.2232 | % FS | ff dcin=-0.5 | met on the schematic |
-| Mean code error at +-0.5 FS with device mismatch (transistors) | at most 1 | 0.6696 | % FS | tt dcin=0.5 sample 2 | met on the schematic |
-| Fitted amplitude error of a -3 dBFS 125 kHz sine (transistors) | at most 1 | 0.117 | % FS | tt | met on the schematic |
-| Supply current at typical, references excluded (transistors) | at most 1.5 | 0.7745 | mA | tt dcin=0.0 | met on the schematic |
-| Mean code of model and transistors at three DC inputs | at most 0.5 | | % FS | | not measured (no model yet) |
-| Input-referred noise, 10 Hz to 125 kHz (.noise estimate) | at most 30 | 22.374 | uVrms | ff | met on the schematic |
-| First op-amp phase margin with its integrator load | at least 55 | 69.211 | deg | ff | met on the schematic |
-| First op-amp common-mode loop phase margin | at least 45 | 66.85 | deg | ff | met on the schematic |
-| Second op-amp phase margin with its integrator load | at least 55 | 69.226 | deg | ss | met on the schematic |
-| Second op-amp common-mode loop phase margin | at least 45 | 54.505 | deg | ff | met on the schematic |
-| Bias generator settling after a supply ramp | at most 20 | 0.298 | us | ss ramp_us=1 | met on the schematic |
-| SNDR at -3 dBFS, noise included (model) | at least 78 | | dB | | not measured (no model yet) |
-| In-band SFDR at -3 dBFS with the drawn DAC array's mismatch (model) | at least 80 | | dBc | | not measured (no model yet) |
-| Stretch: SFDR gain of rotation over thermometer order (model) | at least 20 | | dB | | not measured (no model yet) |
-| Stretch: SNDR at -3 dBFS at typical (model) | at least 82 | | dB | | not measured (no model yet) |
-| Logic bench failures, reset unknowns, flow slack and violations | 0, 0, 0 ns, 0 | | | | not measured (not built yet) |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Mean code error at +-0.5 FS, 128 cycles after 32 (transistors) | at most 1 | 0.2232 | % FS | ff dcin=0.5 | int1 extracted | met |
+| Mean code error at +-0.5 FS with device mismatch (transistors) | at most 1 | 0.2232 | % FS | tt dcin=-0.5 sample 1 | int1 extracted | met |
+| Fitted amplitude error of a -3 dBFS 125 kHz sine (transistors) | at most 1 | 0.0625 | % FS | tt | int1 extracted | met |
+| Supply current at typical, references excluded (transistors) | at most 1.5 | 0.7605 | mA | tt dcin=0.0 | int1 extracted | met |
+| Mean code of model and transistors at three DC inputs | at most 0.5 | | % FS | | | not measured (no model yet) |
+| Input-referred noise, 10 Hz to 125 kHz (.noise estimate) | at most 30 | 22.382 | uVrms | ff | int1 extracted | met |
+| First op-amp phase margin with its integrator load | at least 55 | 68.931 | deg | ff | int1 extracted | met |
+| First op-amp common-mode loop phase margin | at least 45 | 59.643 | deg | ff | int1 extracted | met |
+| Second op-amp phase margin with its integrator load | at least 55 | 69.23 | deg | ss | int1 extracted | met |
+| Second op-amp common-mode loop phase margin | at least 45 | 54.575 | deg | ff | int1 extracted | met |
+| Bias generator settling after a supply ramp | at most 20 | 0.31 | us | ss ramp_us=1 | int1 extracted | met |
+| SNDR at -3 dBFS, noise included (model) | at least 78 | | dB | | | not measured (no model yet) |
+| In-band SFDR at -3 dBFS with the drawn DAC array's mismatch (model) | at least 80 | | dBc | | | not measured (no model yet) |
+| Stretch: SFDR gain of rotation over thermometer order (model) | at least 20 | | dB | | | not measured (no model yet) |
+| Stretch: SNDR at -3 dBFS at typical (model) | at least 82 | | dB | | | not measured (no model yet) |
+| Logic bench failures, reset unknowns, flow slack and violations | 0, 0, 0 ns, 0 | | | | | not measured (not built yet) |
 
 The verdict of that run is SIGNOFF OPEN: every row that is not met is on the pending list. The
-datasheet (doc/datasheet.md) has the figures of each corner.
+same run of `signoff run signoff/int1.toml` ended SIGNOFF PASS: DRC and LVS clean, pm_int1 met on
+the extracted int1 alone at tt, ss and ff, and the planted layout fault caught; int1 is 78,376 um2.
+The planted faults bias_kick_gate and miller_cap_bypass were caught in signoff/moodsm.toml. The
+datasheet (doc/datasheet.md) has the figures of each corner, and doc/crossed_corners.md the ten
+crossed corners.
 
 ## Commands
 
@@ -107,15 +113,21 @@ The picture is drawn by tools/plot_layout.py from build/gds/int1.gds (`make layo
 
 ## CPU time
 
-One 160-cycle whole-modulator run, the dc bench at tt with dcin = -0.5, took 324 s of CPU on one
-core in the CI run (printed as cpu_s), against the plan's budget of 6 minutes. The other tt runs of
-that bench took 345 to 409 s, so six of the nine exceeded the budget in that run. The same runs
-took 288 to 353 s in an earlier CI run of the same design, so the figure moves by 10 to 20 % with
-the load on the machine.
+The whole-modulator transients (dc, sine and the kick bench) run on KLU with a 1 pC charge
+tolerance and a 4 ns step ceiling (doc/notes/sim-transient-cost.md). `make cpu-compare` runs the
+160-cycle dc run at tt (dcin = -0.5) three times side by side on one machine. On 2026-12-21:
 
-d_cosim and the clock edges force short time steps, so the transient runs with a 2 ns step
-ceiling. In one run at tt (dcin = 0.5) that gave the same plain mean, a charge-balanced mean within
-0.00001 FS and a supply current within 0.02 % of a 0.5 ns ceiling, for 15 % less CPU time.
+| Run | CPU (s) | Plain mean | Balanced mean | idd (mA) |
+|---|---|---|---|---|
+| first landing, default solver | 304.8 | -0.5 | -0.50040 | 0.7632 |
+| first landing, new options | 82.2 | -0.5 | -0.50033 | 0.7638 |
+| this design, int1 extracted | 143.4 | -0.5 | -0.50045 | 0.7490 |
 
-The whole of `.ci/run` took 1030 s on a clean clone with 8 cores: the 15 dc runs, the sine run and
-the short benches took 1006 s of it, and the two planted faults 10 s.
+So the options take 0.270 of the CPU on the first landing's netlist, and this design with the
+extracted int1 takes 0.470 of the first landing's. A run of the same script under load (five more
+runs on the machine) gave 0.296 and 0.513. The idd of this design differs because the design
+changed (the drawn int1, the comparator, the DAC switch), not the solver.
+
+The whole of `.ci/run` took 646 s on a clean clone with 8 cores (2026-12-21), against 1030 s for
+the first landing. The 15 dc runs of that CI took 201 to 247 s of CPU each (cpu_s), eight at a
+time. The run used 4,152 s of CPU in all, so a 2-core machine would need about 35 minutes.

@@ -39,3 +39,22 @@ with reltol = 2e-4, 0.7753 mA with the defaults and 0.7748 mA with the new optio
 
 KLU stops at the first time point when a VCVS sits in the netlist, so bench buffers in the
 transient decks are transconductances into 1 Ohm.
+
+## Side by side
+
+`make cpu-compare` (tools/cpu_compare.sh) starts three dc runs at tt and dcin = -0.5 together on
+one machine: the first landing's tree as it was, the same tree with the options above, and this
+tree, whose int1 is extracted and whose dc deck also runs R7's offset servo. On 2026-12-21, with the
+cells of this tree (after the crossed-corner mends):
+
+| Run | CPU (s) | Plain mean | Balanced mean | idd (mA) |
+|---|---|---|---|---|
+| first landing, default | 304.8 | -0.5 | -0.50040 | 0.7632 |
+| first landing, new options | 82.2 | -0.5 | -0.50033 | 0.7638 |
+| this tree, extracted int1 | 143.4 | -0.5 | -0.50045 | 0.7490 |
+
+The options alone take 0.270 of the CPU on the same netlist and move idd by 0.08 %. The whole
+change takes 0.470: the extracted int1 costs more than its schematic, and the design's changes since
+the first landing (the drawn int1, the comparator's inverters and latch, the wider DAC switch) move
+idd to 0.749 mA. An earlier run of the same script, while the crossed-corner sweep used five more
+cores, gave 0.296 and 0.513, so the ratio moves with the machine's load.
