@@ -139,14 +139,6 @@ def thresholds():
     return (np.arange(LEVELS) - 3) / 14.0
 
 
-def threshold_margin(samples, levels):
-    """Smallest distance of any sample from any decision level."""
-    samples, levels = np.asarray(samples, dtype=float), np.asarray(levels, dtype=float)
-    if samples.ndim != 1 or samples.size == 0 or levels.size == 0 or np.any(~np.isfinite(samples)):
-        raise ValueError("samples and levels must be non-empty lists of finite numbers")
-    return float(np.min(np.abs(samples[:, None] - levels[None, :])))
-
-
 def decision_errors(samples, codes, levels):
     """Decisions that differ from the code that the samples call for.
 

@@ -165,15 +165,9 @@ def test_offset_and_gain_rejects_garbled_input(arguments):
 
 
 # DECISIONS (L3)
-def test_thresholds_and_margin():
+def test_thresholds():
     levels = measure.thresholds()
     assert list(levels * 14) == pytest.approx([-3, -2, -1, 0, 1, 2, 3])
-    assert measure.threshold_margin([0.03, -0.2], levels) == pytest.approx(abs(-0.2 + 3 / 14))
-    assert measure.threshold_margin([-0.2, 0.03], levels) == pytest.approx(abs(-0.2 + 3 / 14))
-    with pytest.raises(ValueError):
-        measure.threshold_margin([], levels)
-    with pytest.raises(ValueError):
-        measure.threshold_margin([math.nan], levels)
 
 
 def test_first_difference():

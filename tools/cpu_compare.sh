@@ -15,8 +15,8 @@ git archive "$first" | tar -x -C "$out/first"
 git archive "$first" | tar -x -C "$out/first_options"
 deck="$out/first_options/benches/dc.py"
 grep -q '^tran 2n {stop}$' "$deck" || { echo "no transient line to change in $deck" >&2; exit 1; }
-sed -i -e 's/^tran 2n {stop}$/tran 2n {stop} 0 4n/' -e 's/^\.control$/.option klu chgtol=1e-12\n.control/' "$deck"
-grep -q '^.option klu chgtol=1e-12$' "$deck" || { echo "no control block in $deck" >&2; exit 1; }
+sed -i -e 's/^tran 2n {stop}$/tran 2n {stop} 0 4n/' -e 's/^\(\.param u_dc=.*\)$/\1\n.option klu chgtol=1e-12/' "$deck"
+grep -q '^.option klu chgtol=1e-12$' "$deck" || { echo "no modulator deck in $deck" >&2; exit 1; }
 for tree in first first_options; do (cd "$out/$tree" && make netlist logic > make.log 2>&1); done
 make netlist logic layout > "$out/make.log" 2>&1
 
