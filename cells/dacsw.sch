@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 -150 2 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -120 2 0 {name=l8 sig_type=std_logic lab=vdd}
 T {2x nfet width for equal edges} 90 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M3
-W=1
+W=0.55
 L=0.15
 nf=1
 mult=1
@@ -54,9 +54,9 @@ C {devices/lab_pin.sym} 20 230 2 0 {name=l9 sig_type=std_logic lab=sel_buf}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l10 sig_type=std_logic lab=sel_n}
 C {devices/lab_pin.sym} 20 290 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 260 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {second inverter, op side is one stage later} 90 250 0 0 0.2 0.2 {}
+T {weak, so the skew of sel_buf cancels twice that of sel_n and both edges of op - on carry equal charge} 90 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=M4
-W=2
+W=0.9
 L=0.15
 nf=1
 mult=1
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 20 170 2 0 {name=l13 sig_type=std_logic lab=sel_buf}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l14 sig_type=std_logic lab=sel_n}
 C {devices/lab_pin.sym} 20 110 2 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 140 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {2x nfet width for equal edges} 90 130 0 0 0.2 0.2 {}
+T {as M3, rising edge of sel_buf} 90 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -120 0 0 {name=M5
 W=4
 L=0.15
