@@ -78,6 +78,24 @@ doc/img/int1_layout.png: build/gds/int1.gds tools/plot_layout.py
 
 # SWEEPS
 # longer than CI; results are recorded in doc/
+
+# The recorded tt run that tests/test_model_agreement.py holds the model to: the harmonics bench at
+# tt, then its model parameters and transistor codes into tests/cases/harmonics_tt.json.
+.PHONY: harmonics-case
+harmonics-case: netlist logic model layout
+	signoff sim signoff/moodsm.toml harmonics --corner tt -j 1 --out build/harmonics-case
+	$(PYTHON) tools/record_harmonics_case.py build/harmonics-case/spec/harmonics/tt
+
+# Long transistor spectra at tt, ss and ff beside the model (doc/spectrum.md). The sweep goes on
+# past a failed corner, and the table shows it.
+SPECTRUM_DIR ?= build/spectrum
+
+.PHONY: spectrum
+spectrum: netlist logic model layout
+	@mkdir -p $(dir $(SPECTRUM_DIR))
+	signoff sim sweeps/spectrum.toml spectrum --corner tt,ss,ff -j 3 --out $(SPECTRUM_DIR) \
+	  > $(SPECTRUM_DIR).log 2>&1; status=$$?; \
+	  $(PYTHON) tools/spectrum_table.py $(SPECTRUM_DIR); exit $$status
 .PHONY: cpu-compare
 cpu-compare:
 	bash tools/cpu_compare.sh
@@ -109,7 +127,7 @@ demo: netlist logic layout
 # TESTS
 test: unit signoff
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist logic model layout

@@ -127,32 +127,36 @@ def main():
     balanced = measure.charge_balanced_mean(window, before, x1[SETTLE], x1[-1], k1)
     supply = -run.measured(log, "supply_avg")
 
-    # MODEL AT THE SAME INPUT (R5)
-    # Its own block runs; the transistors are silent in transient, so the model runs without noise.
-    parameters = blocks.measure(folder, env["header"], env["netlist"], env)
-    first = model.RESET_CYCLES + SETTLE
-    params = {"fclk": float(env["fclk"]), "cycles": first + WINDOW + 1, "seed": 1, "rotate": 1,
-              "vfs": fullscale, "u_dc": dcin * fullscale, "u_amp": 0.0, "u_freq": float(env["fclk"]) / 128,
-              "band": blocks.BAND, **parameters, "noise_vrms": 0.0}
-    record, _ = model.run(params, folder, "model_dc")
-    model_window = record.codes[first:first + WINDOW]
-    model_x1 = record.x1[first:first + WINDOW + 1] / fullscale
-    model_k1 = measure.fit_k1(model_window, record.codes[first - 1], model_x1)
-    model_balanced = measure.charge_balanced_mean(model_window, record.codes[first - 1], model_x1[0], model_x1[-1], model_k1)
-
     print(f"code_error_pct = {measure.code_error_pct(plain, dcin):.4f}")
     print(f"mean_plain = {plain:.5f}")
     print(f"mean_balanced = {balanced:.5f}")
     print(f"k1_fit = {k1:.4f}")
-    print(f"model_mean_plain = {measure.plain_mean(model_window):.5f}")
-    print(f"model_mean_balanced = {model_balanced:.5f}")
-    print(f"model_gap_pct = {100 * abs(model_balanced - balanced):.4f}")
     print(f"idd_ma = {supply * 1e3:.4f}")
     print(f"opamp1_offset_mv = {offset * 1e3:.4f}")
     print(f"dac1_gain_error_pct = {gain_error * 100:.4f}")
     print(f"ron_ohm = {ron:.1f}")
     print(f"ron_ru1_pct = {100 * ron / RU1:.4f}")
     print(f"cpu_s = {modulator_cpu:.1f}")
+
+    # MODEL AT THE SAME INPUT (R5)
+    # Its own block runs; the transistors are silent in transient, so the model runs without noise.
+    # model_agreement is a corner row, so a mismatch sample skips the model.
+    if run.mismatch(env["header"]):
+        return
+    parameters = blocks.measure(folder, env["header"], env["netlist"], env, noise=False)
+    first = model.RESET_CYCLES + SETTLE
+    params = {"fclk": float(env["fclk"]), "cycles": first + WINDOW + 1, "seed": 1, "rotate": 1,
+              "vfs": fullscale, "u_dc": dcin * fullscale, "u_amp": 0.0, "u_freq": float(env["fclk"]) / 128,
+              "band": blocks.BAND, **parameters}
+    record, _ = model.run(params, folder, "model_dc")
+    model_window = record.codes[first:first + WINDOW]
+    model_x1 = record.x1[first:first + WINDOW + 1] / fullscale
+    model_k1 = measure.fit_k1(model_window, record.codes[first - 1], model_x1)
+    model_balanced = measure.charge_balanced_mean(model_window, record.codes[first - 1], model_x1[0], model_x1[-1], model_k1)
+
+    print(f"model_mean_plain = {measure.plain_mean(model_window):.5f}")
+    print(f"model_mean_balanced = {model_balanced:.5f}")
+    print(f"model_gap_pct = {100 * abs(model_balanced - balanced):.4f}")
 
 
 if __name__ == "__main__":

@@ -48,6 +48,8 @@ module moodsm_model
   real    gdac1;        // DAC1 units' conductance, S
   real    gdac2;        // DAC2 units' conductance, S
   real    noise;        // input noise held over the current period, V
+  logic [6:0] held1;    // DAC1 and DAC2 selections of the previous period
+  logic [6:0] held2;
 
   // NOISE SOURCE
   longint unsigned rng;
@@ -88,6 +90,19 @@ module moodsm_model
 
   function automatic real input_at(real t);
     return p.u_dc + p.u_amp * $sin(2.0 * PI * p.u_freq * t) + noise;
+  endfunction
+
+  // INTER-SYMBOL CHARGE
+  // A unit's switching edge adds the same charge whichever way it goes, so the error follows the
+  // number of units that toggle. It lands on each virtual ground, and the op-amp moves it onto the
+  // integrating capacitor.
+  function automatic void switch_units(logic [6:0] next1, logic [6:0] next2);
+    state.vc1 += p.isi1 * $countones(next1 ^ held1) / p.c1;
+    state.vc2 += p.isi2 * $countones(next2 ^ held2) / p.c2;
+    held1 = next1;
+    held2 = next2;
+    dac1 = dac_current(next1, p.ru1);
+    dac2 = dac_current(next2, p.ru2);
   endfunction
 
   // NODE EQUATIONS
@@ -175,8 +190,10 @@ module moodsm_model
       gdac1 += 1.0 / p.ru1[k];
       gdac2 += 1.0 / p.ru2[k];
     end
-    dac1 = dac_current(p.rotate ? sel1 : sel2, p.ru1);
-    dac2 = dac_current(sel2, p.ru2);
+    held1 = p.rotate ? sel1 : sel2;
+    held2 = sel2;
+    dac1 = dac_current(held1, p.ru1);
+    dac2 = dac_current(held2, p.ru2);
 
     for (int n = 0; n < p.cycles; n++) begin
       t = n * period;
@@ -196,8 +213,7 @@ module moodsm_model
       clk = 1'b0;
       #(period * 0.25e9);
       if (n == 1) rst_n = 1'b1;
-      dac1 = dac_current(p.rotate ? sel1 : sel2, p.ru1);
-      dac2 = dac_current(sel2, p.ru2);
+      switch_units(p.rotate ? sel1 : sel2, sel2);
       code = dout;
       strobe = 1'b1;
       integrate(switch_time, t + period);

@@ -29,6 +29,7 @@ package moodsm_model_pkg;
     real rin;
     real c1;
     real ru1[UNITS];
+    real isi1;                            // charge a DAC1 unit's edge adds, either way, C
     real a1;
     real gbw1;
     real vos1;
@@ -39,6 +40,7 @@ package moodsm_model_pkg;
     real c2;
     real rz;
     real ru2[UNITS];
+    real isi2;                            // the same for a DAC2 unit, C
     real a2;
     real gbw2;
     real vos2;
@@ -51,8 +53,8 @@ package moodsm_model_pkg;
   // NAMES
   function automatic void required(ref string names[$]);
     names = '{"fclk", "cycles", "seed", "rotate", "vfs", "u_dc", "u_amp", "u_freq", "noise_vrms",
-              "band", "dac_delay", "rin", "c1", "a1", "gbw1", "vos1", "swing1", "r2", "c2", "rz",
-              "a2", "gbw2", "vos2", "swing2"};
+              "band", "dac_delay", "rin", "c1", "isi1", "a1", "gbw1", "vos1", "swing1", "r2", "c2",
+              "rz", "isi2", "a2", "gbw2", "vos2", "swing2"};
     for (int k = 0; k < UNITS; k++) names.push_back($sformatf("ru1_%0d", k));
     for (int k = 0; k < UNITS; k++) names.push_back($sformatf("ru2_%0d", k));
     for (int k = 0; k < UNITS; k++) names.push_back($sformatf("thr_%0d", k));
@@ -213,6 +215,7 @@ package moodsm_model_pkg;
     p.band       = value["band"];
     p.rin        = value["rin"];
     p.c1         = value["c1"];
+    p.isi1       = value["isi1"];
     p.a1         = value["a1"];
     p.gbw1       = value["gbw1"];
     p.vos1       = value["vos1"];
@@ -220,6 +223,7 @@ package moodsm_model_pkg;
     p.r2         = value["r2"];
     p.c2         = value["c2"];
     p.rz         = value["rz"];
+    p.isi2       = value["isi2"];
     p.a2         = value["a2"];
     p.gbw2       = value["gbw2"];
     p.vos2       = value["vos2"];

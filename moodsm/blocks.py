@@ -9,8 +9,9 @@ BAND = 125e3
 SETTLE_FREQUENCY = 10.0       # op-amp DC gain, far above the servo pole and below the op-amp pole
 GAIN_FREQUENCY = 1e6          # op-amp gain-bandwidth on its single-pole slope, capacitors and Rz
 SWING_SLOPE_FRACTION = 0.99   # an integrator's swing ends where its ramp has slowed by 1 %
-SWING_REVERSE = 15e-6         # the swing runs' drive steps up at 1 us and down here, and stops at 40 us
+SWING_REVERSE = 8e-6          # the swing runs' drive steps up at 1 us and down here, and stops at 20 us
 BRIDGE_DELAY = 0.3e-9         # the three 0.1 ns XSPICE delays between ckl and a DAC switch's sel
+TOGGLES = 8                   # edges of the DAC deck's toggling units
 
 SUPPLY = """* SUPPLY AND REFERENCES
 vsupply vdd_source 0 {vdd}
@@ -80,7 +81,7 @@ xcomp5 x2p x2n t5 t1 ckc q5 vdd vss comparator
 xcomp6 x2p x2n t6 t0 ckc q6 vdd vss comparator
 
 * SERVOS
-* Integral servos with a pole far below 1 Hz; over a transient of 40 us they stand still. The
+* Integral servos with a pole far below 1 Hz; over a transient of 20 us they stand still. The
 * leak resistors are noiseless and give the DC solution a gain of 2e4. With 2e7 the operating
 * point of one mismatch sample found no solution by gmin or source stepping.
 gservo1 0 servo1 x1p x1n 2e-5
@@ -92,12 +93,12 @@ rservo2 servo2 0 1e9 noisy=0
 
 * SWING DRIVE
 * A step of the input up at 1 us and down at {reverse} s ramps one integrator into saturation
-* each way. v(use1) and v(use2) choose the integrator, 30 mV steps int1 and 10 mV int2.
-vramp ramp 0 pwl(0 0 1u 0 1.01u 1 {reverse} 1 {reverse_end} -1 40u -1)
+* each way. v(use1) and v(use2) choose the integrator, 60 mV steps int1 and 20 mV int2.
+vramp ramp 0 pwl(0 0 1u 0 1.01u 1 {reverse} 1 {reverse_end} -1 20u -1)
 vuse1 use1 0 0
 vuse2 use2 0 0
-bswing1 swing1 0 v=0.03*v(ramp)*v(use1)
-bswing2 swing2 0 v=0.01*v(ramp)*v(use2)
+bswing1 swing1 0 v=0.06*v(ramp)*v(use1)
+bswing2 swing2 0 v=0.02*v(ramp)*v(use2)
 
 .control
 set num_threads=1
@@ -113,25 +114,27 @@ alter vin_ac ac = 1
 ac lin 3 {settle_frequency} {gain_frequency}
 {print_ac}
 
-* NOISE
-* integrated from 10 Hz, flicker included; KLU is not used because it breaks .noise
-noise v(x1p,x1n) vin_ac dec 10 10 {band} 1
-let noise_vrms = inoise_total
-print noise_vrms
-
+{noise}
 * SWING
 * A DC sweep of a saturating integrator restarted with gmin stepping at many points, so the swing
 * is taken from a ramp in time instead.
 alter vin_ac ac = 0
 alter vuse1 dc = 1
-tran 0.1u 40u 0 0.2u
+tran 0.1u 20u 0 0.2u
 wrdata swing1.data v(x1p,x1n)
 alter vuse1 dc = 0
 alter vuse2 dc = 1
-tran 0.1u 40u 0 0.2u
+tran 0.1u 20u 0 0.2u
 wrdata swing2.data v(x2p,x2n)
 .endc
 .end
+"""
+
+NOISE = """* NOISE
+* integrated from 10 Hz, flicker included; KLU is not used because it breaks .noise
+noise v(x1p,x1n) vin_ac dec 10 10 {band} 1
+let noise_vrms = inoise_total
+print noise_vrms
 """
 
 OP_VALUES = {
@@ -146,7 +149,7 @@ AC_VALUES = {
     "u2": "v(in2p,in2n)", "vg2": "v(xint2.vgp,xint2.vgn)", "x2": "v(x2p,x2n)",
 }
 
-THRESHOLD_DECK = """* moodsm block run: quantizer thresholds on the ladder, and the delay from clk to a DAC switch
+THRESHOLD_DECK = """* moodsm block run: quantizer thresholds on the ladder, and the delay from clk to ckl
 .include {header}
 .include {netlist}
 .param period={{1/fclk}}
@@ -172,15 +175,6 @@ aload [q6 q5 q4 q3 q2 q1 q0 ckl] [dq6 dq5 dq4 dq3 dq2 dq1 dq0 dckl] dwa_in
 xladder vrefp vrefn t0 t1 t2 t3 t4 t5 t6 vss ladder
 cw_vcm t3 vss 20f
 {comparators}
-
-* DAC SWITCH
-* one unit driven with the bridge's 0.1 ns edges into a virtual ground at the references' midpoint
-vsel sel 0 pulse(0 {{vdd}} {{edge}} 0.1n 0.1n {{period/2-0.1n}} {{period}})
-xswitch sel op on vrefp vrefn vdd vss dacsw
-vground_p ground_p 0 {{(vrefp+vrefn)/2}}
-vground_n ground_n 0 {{(vrefp+vrefn)/2}}
-xload_p op ground_p vss sky130_fd_pr__res_high_po W=1.41 L=1093.02
-xload_n on ground_n vss sky130_fd_pr__res_high_po W=1.41 L=1093.02
 
 .control
 set num_threads=1
@@ -208,7 +202,7 @@ while iteration < {steps}
     alter vd$&j dc = $&value
     let j = j + 1
   end
-  tran 50p $&stop 0 100p
+  tran 50p $&stop 0 250p
   let j = 0
   while j < 7
     let level = v(q$&j)[length(time) - 1]
@@ -228,20 +222,81 @@ while iteration < {steps}
 end
 {print_thresholds}
 
-* DAC TIMING
-* clk falling to ckl falling, and sel to the switch outputs at the references' midpoint
+* LOGIC CLOCK
+* clk falling to ckl falling
 tran 20p $&stop 0 50p
 meas tran clk_down when v(clk)=$&half_vdd fall=1
 meas tran ckl_down when v(ckl)=$&half_vdd fall=1
-meas tran sel_rise when v(sel)=$&half_vdd rise=1
-meas tran sel_fall when v(sel)=$&half_vdd fall=1
-meas tran op_rise when v(op)=$&middle rise=1
-meas tran op_fall when v(op)=$&middle fall=1
-meas tran on_rise when v(on)=$&middle rise=1
-meas tran on_fall when v(on)=$&middle fall=1
 let ckl_delay = ckl_down - clk_down
+print ckl_delay
+.endc
+.end
+"""
+
+DAC_DECK = """* moodsm block run: DAC switch delay and the charge that each unit's edge adds
+.include {header}
+.include {netlist}
+.param period={{1/fclk}}
+.param edge={{period/4}}
+.csparam period={{period}}
+.csparam edge={{edge}}
+.csparam half_vdd={{vdd/2}}
+.csparam vdd_level={{vdd}}
+.csparam middle={{(vrefp+vrefn)/2}}
+.csparam toggle_start={{edge+2*period}}
+.csparam toggle_stop={{edge+(2+{toggles})*period}}
+
+{supply}
+* DAC UNITS
+* One DAC1 and one DAC2 unit, each on its own switch, into virtual grounds at the references'
+* midpoint. sel has the bridge's 0.1 ns edges and toggles every period, as a unit does at most.
+vsel sel 0 dc 0 pulse(0 {{vdd}} {{edge}} 0.1n 0.1n {{period-0.1n}} {{2*period}})
+xswitch1 sel op1 on1 vrefp vrefn vdd vss dacsw
+xswitch2 sel op2 on2 vrefp vrefn vdd vss dacsw
+xunit1p op1 ground1p vss sky130_fd_pr__res_high_po W=1.41 L=1093.02
+xunit1n on1 ground1n vss sky130_fd_pr__res_high_po W=1.41 L=1093.02
+xunit2p op2 ground2p vss sky130_fd_pr__res_high_po W=0.69 L=752.66
+xunit2n on2 ground2n vss sky130_fd_pr__res_high_po W=0.69 L=752.66
+vground1p ground1p 0 {{(vrefp+vrefn)/2}}
+vground1n ground1n 0 {{(vrefp+vrefn)/2}}
+vground2p ground2p 0 {{(vrefp+vrefn)/2}}
+vground2n ground2n 0 {{(vrefp+vrefn)/2}}
+
+.control
+set num_threads=1
+
+* STATIC CURRENTS
+* differential current into the grounds, op side less on side, with sel low and high
+op
+let low1 = i(vground1p) - i(vground1n)
+let low2 = i(vground2p) - i(vground2n)
+print low1 low2
+alter vsel dc = $&vdd_level
+op
+let high1 = i(vground1p) - i(vground1n)
+let high2 = i(vground2p) - i(vground2n)
+print high1 high2
+alter vsel dc = 0
+
+* TOGGLING
+* Eight edges after two periods of start-up. A 20 ps step ceiling reads the charge of an edge
+* within 1 % of a 5 ps one.
+tran 10p $&toggle_stop 0 20p
+let unit1 = i(vground1p) - i(vground1n)
+let unit2 = i(vground2p) - i(vground2n)
+meas tran charge1 integ unit1 from=$&toggle_start to=$&toggle_stop
+meas tran charge2 integ unit2 from=$&toggle_start to=$&toggle_stop
+
+* DELAY
+* sel to each output at the references' midpoint, both edges of sel
+meas tran sel_rise when v(sel)=$&half_vdd rise=2
+meas tran sel_fall when v(sel)=$&half_vdd fall=2
+meas tran op_rise when v(op1)=$&middle rise=2
+meas tran op_fall when v(op1)=$&middle fall=2
+meas tran on_rise when v(on1)=$&middle rise=2
+meas tran on_fall when v(on1)=$&middle fall=2
 let switch_delay = max(max(op_rise - sel_rise, on_fall - sel_rise), max(op_fall - sel_fall, on_rise - sel_fall))
-print ckl_delay switch_delay
+print switch_delay
 .endc
 .end
 """
@@ -255,8 +310,9 @@ def _print_complex(name, expression):
     return f"let {name}_re = real({expression})\nlet {name}_im = imag({expression})\nprint {name}_re {name}_im"
 
 
-def loop_deck(header, netlist, code=4):
-    """Both integrators at the operating point, each DAC at code 4."""
+def loop_deck(header, netlist, code=4, noise=True):
+    """Both integrators at the operating point, each DAC at code 4, with a .noise run where the
+    model is to carry noise."""
     switches = []
     for dac in (1, 2):
         for unit in range(UNITS):
@@ -277,6 +333,7 @@ def loop_deck(header, netlist, code=4):
                          + _print_complex(f"high_{name}", f"ac_{name}[2]") for name, expression in AC_VALUES.items())
     return LOOP_DECK.format(
         header=header, netlist=netlist, supply=SUPPLY, switches="\n".join(switches), print_op=print_op, print_ac=print_ac,
+        noise=NOISE.format(band=BAND) if noise else "",
         settle_frequency=SETTLE_FREQUENCY, gain_frequency=GAIN_FREQUENCY, band=BAND,
         reverse=SWING_REVERSE, reverse_end=SWING_REVERSE + 0.01e-6)
 
@@ -302,7 +359,26 @@ def threshold_deck(header, netlist, steps=8):
                                  print_taps=taps, print_thresholds=bound + "\n" + found, steps=steps)
 
 
+def dac_deck(header, netlist):
+    return DAC_DECK.format(header=header, netlist=netlist, supply=SUPPLY, toggles=TOGGLES)
+
+
 # ANALYSIS
+def edge_charge(charge, high, low, period, toggles=TOGGLES):
+    """Charge that each edge of a toggling unit adds, in the model's sign.
+
+    The unit spends half of toggles periods in each state, so an ideal NRZ unit would carry
+    toggles / 2 periods of each static current. What is left over is shared by the toggles edges.
+    The deck reads the current on the op side, which the loop sees with the opposite sign.
+    """
+    if not np.all(np.isfinite([charge, high, low, period])) or period <= 0 or toggles < 2 or toggles % 2:
+        raise ValueError("the edge charge needs finite readings, a period and an even number of edges")
+    if high <= 0 or low >= 0:
+        raise ValueError("the static currents do not change sign with sel")
+    ideal = toggles / 2 * period * (high + low)
+    return -(charge - ideal) / toggles
+
+
 def unit_resistances(positive, negative, switches):
     """Each DAC unit's resistance a side, as the differential loop sees it.
 
@@ -378,15 +454,15 @@ def _complex(log, name):
     return complex(run.measured(log, f"{name}_re"), run.measured(log, f"{name}_im"))
 
 
-def measure(folder, header, netlist, env):
+def measure(folder, header, netlist, env, noise=True):
     """Runs the block decks in a folder blocks under folder and returns the model's parameters
-    for this corner and sample."""
+    for this corner and sample. Without noise, noise_vrms is zero and the .noise run is left out."""
     folder = pathlib.Path(folder) / "blocks"
     folder.mkdir(parents=True, exist_ok=True)
     fullscale = float(env["vrefp"]) - float(env["vrefn"])
 
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(header, netlist))
+    deck.write_text(loop_deck(header, netlist, noise=noise))
     log = run.ngspice(deck, folder / "loop.log")
     value = lambda name: run.measured(log, name)  # noqa: E731
 
@@ -413,7 +489,7 @@ def measure(folder, header, netlist, env):
         parameters[f"a{stage}"] = gain
         parameters[f"gbw{stage}"] = bandwidth
         parameters[f"vos{stage}"] = -value(f"vg{stage}")
-    parameters["noise_vrms"] = value("noise_vrms")
+    parameters["noise_vrms"] = value("noise_vrms") if noise else 0.0
 
     for stage in (1, 2):
         name = f"v(x{stage}p,x{stage}n)"
@@ -425,5 +501,14 @@ def measure(folder, header, netlist, env):
     log = run.ngspice(deck, folder / "quantizer.log")
     for j in range(UNITS):
         parameters[f"thr_{j}"] = run.measured(log, f"threshold{j}")
-    parameters["dac_delay"] = run.measured(log, "ckl_delay") + BRIDGE_DELAY + run.measured(log, "switch_delay")
+    ckl_delay = run.measured(log, "ckl_delay")
+
+    deck = folder / "dac.sp"
+    deck.write_text(dac_deck(header, netlist))
+    log = run.ngspice(deck, folder / "dac.log")
+    period = 1.0 / float(env["fclk"])
+    for stage in (1, 2):
+        parameters[f"isi{stage}"] = edge_charge(run.measured(log, f"charge{stage}"), run.measured(log, f"high{stage}"),
+                                                run.measured(log, f"low{stage}"), period)
+    parameters["dac_delay"] = ckl_delay + BRIDGE_DELAY + run.measured(log, "switch_delay")
     return parameters

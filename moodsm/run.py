@@ -16,6 +16,17 @@ def environment(*names):
     return values
 
 
+def mismatch(header):
+    """Whether signoff's header for this run draws device mismatch (a sample, not a corner)."""
+    for line in pathlib.Path(header).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param" and words[1] == "MC_MM_SWITCH":
+            if words[2] not in ("0", "1"):
+                raise ValueError(f"{header}: MC_MM_SWITCH is {words[2]}, not 0 or 1")
+            return words[2] == "1"
+    raise ValueError(f"{header} does not set MC_MM_SWITCH")
+
+
 def localise(source, folder):
     """Copy of a SPICE file with $ROOT replaced, as signoff does for decks."""
     text = (ROOT / source).read_text().replace("$ROOT", str(ROOT))

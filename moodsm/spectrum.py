@@ -49,27 +49,56 @@ def tone_of(u_freq, fclk, points):
     return Tone(whole, int(points), float(fclk))
 
 
+def _record(levels, tone):
+    values = np.asarray(levels, dtype=float)
+    if values.ndim != 1 or values.size != tone.points:
+        raise ValueError(f"the record must hold exactly {tone.points} samples")
+    if np.any(~np.isfinite(values)):
+        raise ValueError("the record holds a sample that is not finite")
+    return values
+
+
+def _hann_power(values):
+    """Power in each bin under a periodic Hann window, which puts a coherent tone in exactly its bin
+    and the two next to it, and the scale that turns a bin's power into a squared amplitude."""
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(values.size) / values.size)
+    power = np.abs(np.fft.rfft(values * window)) ** 2
+    return power, 2.0 / (values.size * np.sum(window ** 2))
+
+
+def harmonics_dbc(levels, tone, count=5):
+    """Level of each harmonic of a coherent tone, from the second to the count-th, in dBc.
+
+    Each harmonic sums the three bins around its own, as the signal does.
+    """
+    values = _record(levels, tone)
+    if count < 2 or count * tone.bin + SIGNAL_HALF_WIDTH > tone.points // 2:
+        raise ValueError(f"harmonic {count} of bin {tone.bin} does not lie below half the clock")
+    power, _ = _hann_power(values)
+    around = lambda centre: power[centre - SIGNAL_HALF_WIDTH:centre + SIGNAL_HALF_WIDTH + 1].sum()  # noqa: E731
+    signal = around(tone.bin)
+    if signal <= 0:
+        raise ValueError("the record holds no signal in its bin")
+    levels = []
+    for order in range(2, count + 1):
+        share = around(order * tone.bin) / signal
+        levels.append(10 * math.log10(share) if share > 0 else -math.inf)
+    return levels
+
+
 def analyse(levels, tone, band):
     """SNDR and SFDR of a record of feedback levels (units of full scale) under a Hann window.
 
     Noise and distortion are summed over the bins up to band, less the DC and signal bins.
     SFDR compares the largest such bin with the signal bin.
     """
-    values = np.asarray(levels, dtype=float)
-    if values.ndim != 1 or values.size != tone.points:
-        raise ValueError(f"the record must hold exactly {tone.points} samples")
-    if np.any(~np.isfinite(values)):
-        raise ValueError("the record holds a sample that is not finite")
+    values = _record(levels, tone)
     band_bin = int(math.floor(measure.finite("band", band) * tone.points / tone.fclk))
     low, high = tone.bin - SIGNAL_HALF_WIDTH, tone.bin + SIGNAL_HALF_WIDTH
     if low < DC_BINS or high > band_bin:
         raise ValueError(f"signal bin {tone.bin} does not lie inside the band (bins {DC_BINS} to {band_bin})")
 
-    # HANN WINDOW
-    # periodic, so a coherent tone falls in exactly its bin and the two next to it
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(tone.points) / tone.points)
-    power = np.abs(np.fft.rfft(values * window)) ** 2
-    scale = 2.0 / (tone.points * np.sum(window ** 2))
+    power, scale = _hann_power(values)
 
     # DC bins 0-1, signal bins k-1..k+1
     in_band = np.arange(DC_BINS, band_bin + 1)

@@ -74,13 +74,13 @@ def test_opamp_gain_refuses_a_gain_that_does_not_fall(low, high):
 
 
 # SWING
-def _ramps(high, low, slope=1e5):
-    """An integrator stepped up at 1 us and down at 15 us, saturating at +high and -low."""
-    time = np.linspace(0, 40e-6, 801)
+def _ramps(high, low, slope=2e5):
+    """An integrator stepped up at 1 us and down at 8 us, saturating at +high and -low."""
+    time = np.linspace(0, 20e-6, 801)
     x = np.zeros_like(time)
     for index in range(1, time.size):
         step = time[index] - time[index - 1]
-        direction = 0.0 if time[index] < 1e-6 else (1.0 if time[index] < 15e-6 else -1.0)
+        direction = 0.0 if time[index] < 1e-6 else (1.0 if time[index] < blocks.SWING_REVERSE else -1.0)
         x[index] = np.clip(x[index - 1] + direction * slope * step, -low, high)
     return time, x
 
@@ -98,10 +98,10 @@ def test_swing_refuses_a_ramp_that_never_saturates():
 
 
 @pytest.mark.parametrize("time, x", [
-    (np.linspace(0, 40e-6, 10), np.zeros(10)),
-    (np.linspace(0, 40e-6, 100), np.zeros(99)),
-    (np.linspace(0, 40e-6, 100), np.full(100, math.nan)),
-    (np.linspace(0, 40e-6, 100), np.zeros(100)),
+    (np.linspace(0, 20e-6, 10), np.zeros(10)),
+    (np.linspace(0, 20e-6, 100), np.zeros(99)),
+    (np.linspace(0, 20e-6, 100), np.full(100, math.nan)),
+    (np.linspace(0, 20e-6, 100), np.zeros(100)),
 ])
 def test_swing_refuses_garbled_runs(time, x):
     with pytest.raises(ValueError):
@@ -122,3 +122,30 @@ def test_loop_deck_reads_every_unit():
 def test_threshold_deck_has_seven_comparators():
     deck = blocks.threshold_deck("header.spice", "cells.spice")
     assert sum(line.startswith("xcomp") for line in deck.splitlines()) == 7
+
+
+# EDGE CHARGE
+def test_edge_charge_known_answer():
+    period, high, low = 62.5e-9, 7.9e-6, -7.9e-6
+    # eight edges, each adding 70 aC on the op side, which the loop sees as -70 aC
+    charge = 4 * period * (high + low) + 8 * 70e-18
+    assert blocks.edge_charge(charge, high, low, period) == pytest.approx(-70e-18, rel=1e-9)
+
+
+def test_edge_charge_takes_out_the_static_imbalance():
+    period = 62.5e-9
+    # unequal static currents alone give no edge charge
+    assert blocks.edge_charge(4 * period * (8.0e-6 - 7.8e-6), 8.0e-6, -7.8e-6, period) == pytest.approx(0.0, abs=1e-24)
+    # and the sign of the edge charge follows the leftover
+    assert blocks.edge_charge(4 * period * 0.2e-6 - 1e-16, 8.0e-6, -7.8e-6, period) > 0
+
+
+@pytest.mark.parametrize("charge, high, low, toggles", [
+    (math.nan, 7.9e-6, -7.9e-6, 8),
+    (0.0, -7.9e-6, 7.9e-6, 8),      # sel does not reach the switch
+    (0.0, 7.9e-6, -7.9e-6, 7),      # an odd count leaves one state longer
+    (0.0, 7.9e-6, -7.9e-6, 0),
+])
+def test_edge_charge_refuses_bad_readings(charge, high, low, toggles):
+    with pytest.raises(ValueError):
+        blocks.edge_charge(charge, high, low, 62.5e-9, toggles)

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from moodsm import model
+from moodsm import measure, model
 
 
 def test_params_round_trip(tmp_path):
@@ -30,3 +31,34 @@ def test_read_params_refuses_garbled_lines(tmp_path, text):
 def test_read_params_refuses_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         model.read_params(tmp_path / "none.params")
+
+
+# INTER-SYMBOL CHARGE
+# These run the model binary that `make model` builds.
+NOMINAL = model.ROOT / "tests/cases/model_nominal.params"
+SETTLE, PERIOD = 200, 1 / 16e6
+
+
+def _dc_run(tmp_path, name, **changes):
+    params = dict(model.read_params(NOMINAL), cycles=20000, u_amp=0, u_dc=0.13, **changes)
+    record, _ = model.run(params, tmp_path, name)
+    return record.codes[SETTLE:], record.x1[SETTLE:]
+
+
+def test_dac1_edge_charge_acts_as_an_input(tmp_path):
+    # the rotated DAC toggles min(k[n-1] + k[n], 14 - k[n-1] - k[n]) units a cycle
+    charge, rin = 1e-15, 36e3
+    codes, _ = _dc_run(tmp_path, "plain")
+    shifted, _ = _dc_run(tmp_path, "isi1", isi1=charge)
+    toggles = np.minimum(shifted[1:] + shifted[:-1], 14 - shifted[1:] - shifted[:-1]).mean()
+    expected = charge * rin * toggles / PERIOD
+    assert measure.plain_mean(shifted) - measure.plain_mean(codes) == pytest.approx(expected, rel=0.05)
+
+
+def test_dac2_edge_charge_moves_int1(tmp_path):
+    # int2 balances the charge with int1's output through R2; the thermometer DAC toggles |k[n] - k[n-1]|
+    charge, r2 = 1e-15, 17.2e3
+    _, x1 = _dc_run(tmp_path, "plain")
+    codes, shifted = _dc_run(tmp_path, "isi2", isi2=charge)
+    expected = -charge * r2 * np.abs(np.diff(codes)).mean() / PERIOD
+    assert shifted.mean() - x1.mean() == pytest.approx(expected, rel=0.05)

@@ -183,3 +183,27 @@ def test_read_record_refuses_a_short_or_garbled_file(tmp_path, text):
 def test_read_record_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         spectrum.read_record(tmp_path / "none.txt", 4)
+
+
+# HARMONICS
+def test_harmonics_of_a_coherent_tone():
+    amplitude = 0.5
+    record = sine(amplitude, TONE.bin) + sine(amplitude * 10 ** (-72 / 20), 2 * TONE.bin, 0.9) \
+        + sine(amplitude * 10 ** (-90 / 20), 3 * TONE.bin, 0.2) + white(1e-8)
+    levels = spectrum.harmonics_dbc(record, TONE, 4)
+    assert levels[0] == pytest.approx(-72.0, abs=0.05)
+    assert levels[1] == pytest.approx(-90.0, abs=0.05)
+    assert levels[2] < -120
+    doubled = record + sine(amplitude * 10 ** (-72 / 20), 2 * TONE.bin, 0.9)
+    assert spectrum.harmonics_dbc(doubled, TONE, 4)[0] == pytest.approx(-72.0 + 6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("count", [1, 400])
+def test_harmonics_refuse_an_order_out_of_range(count):
+    with pytest.raises(ValueError):
+        spectrum.harmonics_dbc(sine(0.5, TONE.bin), TONE, count)
+
+
+def test_harmonics_refuse_a_record_without_signal():
+    with pytest.raises(ValueError):
+        spectrum.harmonics_dbc(np.zeros(POINTS), TONE, 3)

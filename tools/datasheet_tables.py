@@ -14,8 +14,12 @@ CORNERS = ("tt", "ss", "ff")
 VIEWS = {"model": "model, from block runs", "logic": "RTL", "flow": "routed, sky130hd"}
 
 
-def rows_of(limits):
-    return {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
+def rows_of(*configurations):
+    """The rows of the locked limits and of the project's own configuration, in file order."""
+    rows = {}
+    for configuration in configurations:
+        rows.update({row["name"]: row for row in tomllib.loads(configuration.read_text()).get("spec", [])})
+    return rows
 
 
 def worst(row, values):
@@ -39,6 +43,7 @@ PARAMETERS = [
     ("a2", "Op-amp 2 DC gain (V/V)", 1), ("gbw2", "Op-amp 2 GBW with its load (MHz)", 1e-6),
     ("swing2", "int2 swing, differential (V)", 1), ("dac_delay", "DAC delay after the falling edge (ns)", 1e9),
     ("noise_vrms", "Input noise to 125 kHz (uVrms)", 1e6),
+    ("isi1", "Charge of a DAC1 unit's edge (aC)", 1e18), ("isi2", "Charge of a DAC2 unit's edge (aC)", 1e18),
 ]
 
 
@@ -61,8 +66,8 @@ def parameters(spec):
     print("| Largest threshold error, ladder and comparator (mV) | " + " | ".join(cells) + " |")
 
 
-def main(values_csv, limits=ROOT / "signoff/moodsm.limits.toml"):
-    rows = rows_of(pathlib.Path(limits))
+def main(values_csv, limits=ROOT / "signoff/moodsm.limits.toml", own=ROOT / "signoff/moodsm.toml"):
+    rows = rows_of(pathlib.Path(limits), pathlib.Path(own))
     found = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -86,7 +91,7 @@ def main(values_csv, limits=ROOT / "signoff/moodsm.limits.toml"):
         cells.append(f"{worst(row, samples):.4g} ({len(samples)})" if samples else "")
         bench = row["figure"].split(".")[0]
         view = VIEWS.get(bench, "transistors, int1 extracted")
-        if row["figure"] == "dc.model_gap_pct":
+        if row["figure"] in ("dc.model_gap_pct", "harmonics.harmonic_gap_dbc", "harmonics.ntf_gap_db"):
             view = "model against transistors"
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{stretch} | {limit_text(row)} | " + " | ".join(cells) + f" | {view} |")

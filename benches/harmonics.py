@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from moodsm import blocks, harmonics, measure, model, run, spectrum, timing, waves  # noqa: E402
+
+SETTLE = 64
+TONE_BIN, TONE_POINTS = 7, 4096      # 27.34 kHz at 16 MHz, coherent in the long record
+LEVEL_DBFS = -3.0
+SEEDS = 8                            # model runs with noise in the long record
+
+DECK = """* moodsm harmonics bench: -3 dBFS at {frequency} Hz, {cycles} cycles
+.include {header}
+.include {netlist}
+.include {modulator}
+.include {rig}
+.param u_dc=0 u_amp={{{amplitude}*fullscale}} u_freq={frequency}
+
+* SOLVER
+* KLU with ngspice's default charge tolerance and a 4 ns ceiling. The dc bench's 1 pC tolerance
+* lets the steps grow past the settling of the DAC1 units' resistor segments after each edge, and
+* the charge that an edge delivers is then read 1.2 to 2.5 times too large, which is the size of
+* the harmonics measured here (doc/notes/sim-dac-edge-steps.md).
+.option klu
+
+.control
+set num_threads=1
+save v(dout2) v(dout1) v(dout0)
+tran 2n {stop} 0 4n
+set wr_singlescale
+set wr_vecnames
+wrdata codes.data v(dout2) v(dout1) v(dout0)
+.endc
+.end
+"""
+
+
+def transistor_codes(env, folder, frequency, cycles):
+    fclk = float(env["fclk"])
+    deck = folder / "harmonics.sp"
+    deck.write_text(DECK.format(
+        header=env["header"], netlist=env["netlist"], modulator=run.localise("netlist/moodsm.spice", folder),
+        rig=run.localise("benches/rig.spice", folder), amplitude=10 ** (LEVEL_DBFS / 20), frequency=frequency,
+        cycles=cycles, stop=timing.edges(fclk, cycles + 1)[-1] + 0.25 / fclk))
+    before = model.children_cpu()
+    run.ngspice(deck, folder / "harmonics.log")
+    cpu = model.children_cpu() - before
+    columns = waves.read_wrdata(folder / "codes.data", ["time", "v(dout2)", "v(dout1)", "v(dout0)"])
+    instants = timing.code_instants(fclk, cycles)
+    bits = [waves.logic_bits(waves.sample(columns["time"], columns[f"v(dout{bit})"], instants), float(env["vdd"]))
+            for bit in (2, 1, 0)]
+    return waves.codes_from_bits(*bits)[SETTLE:], cpu
+
+
+def model_codes(env, parameters, folder, frequency, cycles, noise_vrms, seed, name):
+    fullscale = float(env["vrefp"]) - float(env["vrefn"])
+    params = {"fclk": float(env["fclk"]), "cycles": model.RESET_CYCLES + cycles, "seed": seed, "rotate": 1,
+              "vfs": fullscale, "u_dc": 0.0, "u_amp": fullscale * 10 ** (LEVEL_DBFS / 20), "u_freq": frequency,
+              "band": blocks.BAND, **parameters, "noise_vrms": noise_vrms}
+    record, _ = model.run(params, folder, name)
+    return record.codes[model.RESET_CYCLES + SETTLE:]
+
+
+def print_fit(prefix, fit):
+    for order, level in enumerate(fit.dbc, 2):
+        print(f"{prefix}hd{order}_dbc = {level:.2f}")
+    print(f"{prefix}hd_dbc = {max(fit.dbc[:2]):.2f}")
+    print(f"{prefix}sndr_fit_db = {fit.sndr_db:.2f}")
+
+
+def short_record(env, parameters, folder, frequency, record):
+    """HD2 to HD5 by a fit to the record, and the loop's noise shaping far above the band, for the
+    transistors and the noiseless model on the same stimulus."""
+    codes, cpu = transistor_codes(env, folder, frequency, SETTLE + record)
+    (folder / "transistor_codes.txt").write_text("".join(f"{code}\n" for code in codes))
+    modelled = model_codes(env, parameters, folder, frequency, SETTLE + record, 0.0, 1, "model_short")
+
+    result = harmonics.compare(measure.code_to_fs(codes), measure.code_to_fs(modelled), frequency, float(env["fclk"]))
+    for prefix, fit, bands in zip(("", "model_"), result.fits, result.bands):
+        print_fit(prefix, fit)
+        print(f"{prefix}noise_1_4mhz_db = {bands[0]:.2f}")
+        print(f"{prefix}noise_4_8mhz_db = {bands[1]:.2f}")
+    print(f"harmonic_gap_dbc = {result.harmonic_gap_dbc:.2f}")
+    print(f"ntf_gap_db = {result.ntf_gap_db:.2f}")
+    print(f"amplitude_fs = {result.fits[0].amplitude:.5f}")
+    return cpu
+
+
+def long_record(env, parameters, folder, frequency, record):
+    """SNDR, SFDR and HD2 to HD5 from a coherent record's spectrum, for the transistors, the
+    noiseless model and the model with its noise over several seeds."""
+    tone = spectrum.Tone(TONE_BIN * record // TONE_POINTS, record, float(env["fclk"]))
+    codes, cpu = transistor_codes(env, folder, frequency, SETTLE + record)
+    streams = [("", codes), ("model_", model_codes(env, parameters, folder, frequency, SETTLE + record, 0.0, 1,
+                                                   "model_long"))]
+    for prefix, stream in streams:
+        result = spectrum.analyse_codes(stream, tone, blocks.BAND)
+        print(f"{prefix}sndr_db = {result.sndr_db:.2f}")
+        print(f"{prefix}sfdr_dbc = {result.sfdr_dbc:.2f}")
+        for order, level in enumerate(spectrum.harmonics_dbc(measure.code_to_fs(stream), tone), 2):
+            print(f"{prefix}hd{order}_dbc = {level:.2f}")
+    noisy = [spectrum.analyse_codes(model_codes(env, parameters, folder, frequency, SETTLE + record,
+                                                parameters["noise_vrms"], seed, f"model_noise_{seed}"),
+                                    tone, blocks.BAND).sndr_db for seed in range(1, SEEDS + 1)]
+    print(f"model_noise_sndr_min_db = {min(noisy):.2f}")
+    print(f"model_noise_sndr_max_db = {max(noisy):.2f}")
+    return cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Transistor and model sine at -3 dBFS near 27 kHz.")
+    parser.add_argument("--record", type=int, default=1024, help="recorded cycles after 64 settling ones")
+    args = parser.parse_args()
+    env = run.environment("dir", "header", "netlist", "fclk", "vdd", "vrefp", "vrefn")
+    folder = pathlib.Path(env["dir"])
+    if args.record % TONE_POINTS and TONE_POINTS % args.record:
+        raise SystemExit(f"the record must divide or be a multiple of {TONE_POINTS} cycles")
+    frequency = TONE_BIN * float(env["fclk"]) / TONE_POINTS
+
+    parameters = blocks.measure(folder, env["header"], env["netlist"], env, noise=args.record >= TONE_POINTS)
+    blocks_cpu = model.children_cpu()
+    print(f"isi1_c = {parameters['isi1']:.4g}")
+    print(f"isi2_c = {parameters['isi2']:.4g}")
+
+    if args.record >= TONE_POINTS:
+        cpu = long_record(env, parameters, folder, frequency, args.record)
+    else:
+        cpu = short_record(env, parameters, folder, frequency, args.record)
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

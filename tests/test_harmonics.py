@@ -1,0 +1,128 @@
+import math
+
+import numpy as np
+import pytest
+
+from moodsm import harmonics
+
+FCLK, POINTS, TONE = 16e6, 1024, 27343.75
+AMPLITUDE = 0.708
+
+
+def record(dbc=(), phase=0.4, noise=0.0, seed=3, points=POINTS):
+    """A tone with harmonics at the given levels (HD2 first) and second-order shaped noise."""
+    index = np.arange(points)
+    values = 0.01 + 2e-5 * index + AMPLITUDE * np.sin(2 * np.pi * TONE / FCLK * index + phase)
+    for order, level in enumerate(dbc, 2):
+        values += AMPLITUDE * 10 ** (level / 20) * np.cos(2 * np.pi * order * TONE / FCLK * index + order * phase)
+    if noise:
+        white = np.random.default_rng(seed).normal(0.0, noise, points + 2)
+        values += np.diff(white, 2)
+    return values
+
+
+# FIT
+def test_fit_reads_known_harmonics():
+    result = harmonics.fit(record((-72.0, -90.0, -80.0)), TONE, FCLK)
+    assert result.amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
+    assert result.dbc[0] == pytest.approx(-72.0, abs=0.05)
+    assert result.dbc[1] == pytest.approx(-90.0, abs=0.05)
+    assert result.dbc[2] == pytest.approx(-80.0, abs=0.05)
+    assert result.dbc[3] < -150
+
+
+def test_fit_holds_its_level_under_shaped_noise():
+    # the shaped noise is about 30 dB above a -72 dBc harmonic at half the clock
+    for seed in range(5):
+        result = harmonics.fit(record((-72.0, -85.0), noise=0.05, seed=seed), TONE, FCLK)
+        assert result.dbc[0] == pytest.approx(-72.0, abs=1.0)
+        assert result.dbc[1] == pytest.approx(-85.0, abs=3.0)
+
+
+def test_fit_tells_a_doubled_harmonic():
+    single = harmonics.fit(record((-80.0,)), TONE, FCLK).dbc[0]
+    double = harmonics.fit(record((-80.0 + 20 * math.log10(2),)), TONE, FCLK).dbc[0]
+    assert double - single == pytest.approx(6.02, abs=0.05)
+
+
+def test_fit_sndr_falls_with_noise():
+    quiet = harmonics.fit(record(noise=0.01), TONE, FCLK).sndr_db
+    loud = harmonics.fit(record(noise=0.02), TONE, FCLK).sndr_db
+    assert quiet - loud == pytest.approx(6.02, abs=0.5)
+
+
+@pytest.mark.parametrize("levels, frequency", [
+    (record(points=300), TONE),                                    # too few samples for the filter
+    (record(points=600), TONE),                                    # under 1.5 periods after the filter
+    (np.where(np.arange(POINTS) == 5, np.nan, record()), TONE),    # a sample that is not finite
+    (record(), 40e3),                                              # HD5 beyond the filter
+    (record(), -TONE),
+    (np.zeros(POINTS), TONE),                                      # no tone
+])
+def test_fit_refuses_garbled_input(levels, frequency):
+    with pytest.raises(ValueError):
+        harmonics.fit(levels, frequency, FCLK)
+
+
+def test_fit_refuses_a_bare_fundamental():
+    with pytest.raises(ValueError):
+        harmonics.fit(record(), TONE, FCLK, count=1)
+
+
+# GAP
+def test_gap_is_the_harmonic_that_one_record_lacks():
+    plain = harmonics.fit(record((-100.0, -100.0)), TONE, FCLK)
+    distorted = harmonics.fit(record((-80.0, -100.0)), TONE, FCLK)
+    expected = 20 * math.log10(10 ** (-80 / 20) - 10 ** (-100 / 20))
+    assert harmonics.largest_gap_dbc(distorted, plain) == pytest.approx(expected, abs=0.05)
+    assert harmonics.largest_gap_dbc(plain, distorted) == pytest.approx(expected, abs=0.05)
+    assert harmonics.largest_gap_dbc(plain, plain) == -math.inf
+
+
+def test_gap_refuses_fits_of_different_orders():
+    with pytest.raises(ValueError):
+        harmonics.largest_gap_dbc(harmonics.fit(record(), TONE, FCLK), harmonics.fit(record(), TONE, FCLK, count=3))
+
+
+# NOISE BANDS
+def test_noise_bands_of_white_noise():
+    sigma = 0.01
+    white = np.random.default_rng(11).normal(0.0, sigma, POINTS)
+    low, high = harmonics.noise_bands_db(white, FCLK)
+    # each bin holds sigma^2, and the bands hold 192 and 256 bins of 15.625 kHz
+    assert low == pytest.approx(10 * math.log10(192 * sigma ** 2), abs=0.5)
+    assert high == pytest.approx(10 * math.log10(256 * sigma ** 2), abs=0.5)
+
+
+def test_noise_bands_follow_the_noise_and_not_the_tone():
+    shaped = record(noise=0.01)
+    low, high = harmonics.noise_bands_db(shaped, FCLK)
+    louder = harmonics.noise_bands_db(record(noise=0.02), FCLK)
+    assert louder[0] - low == pytest.approx(6.02, abs=0.3)
+    assert louder[1] - high == pytest.approx(6.02, abs=0.3)
+    quiet_tone = harmonics.noise_bands_db(shaped - record() + record() / 2, FCLK)
+    assert quiet_tone[0] == pytest.approx(low, abs=0.05)
+    # second-order shaping puts more power in the upper band
+    assert high > low
+
+
+@pytest.mark.parametrize("levels, bands", [
+    (np.ones(32), harmonics.NOISE_BANDS),
+    (record(), ((1e6, 9e6),)),
+    (record(), ((1e6, 1.01e6),)),
+    ([math.inf] * POINTS, harmonics.NOISE_BANDS),
+])
+def test_noise_bands_refuse_garbled_input(levels, bands):
+    with pytest.raises(ValueError):
+        harmonics.noise_bands_db(levels, FCLK, bands)
+
+
+# COMPARISON
+def test_compare_a_record_with_itself_and_with_a_louder_one():
+    same = harmonics.compare(record((-90.0,), noise=0.01), record((-90.0,), noise=0.01), TONE, FCLK)
+    assert same.ntf_gap_db == 0.0
+    assert same.harmonic_gap_dbc == -math.inf
+    louder = harmonics.compare(record((-80.0,), noise=0.01), record((-100.0,), noise=0.02), TONE, FCLK)
+    assert louder.ntf_gap_db == pytest.approx(6.02, abs=0.3)
+    assert louder.harmonic_gap_dbc == pytest.approx(-80.9, abs=1.0)
+    assert louder.fits[0].dbc[0] == pytest.approx(-80.0, abs=1.0)
