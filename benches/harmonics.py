@@ -121,7 +121,8 @@ def main():
 
     parameters = blocks.measure(folder, env["header"], env["netlist"], env, noise=args.record >= TONE_POINTS)
     blocks_cpu = model.children_cpu()
-    print(f"isi1_c = {parameters['isi1']:.4g}")
+    for unit in range(blocks.UNITS):
+        print(f"isi1_{unit}_c = {parameters[f'isi1_{unit}']:.4g}")
     print(f"isi2_c = {parameters['isi2']:.4g}")
 
     if args.record >= TONE_POINTS:

@@ -94,10 +94,12 @@ module moodsm_model
 
   // INTER-SYMBOL CHARGE
   // A unit's switching edge adds the same charge whichever way it goes, so the error follows the
-  // number of units that toggle. It lands on each virtual ground, and the op-amp moves it onto the
-  // integrating capacitor.
+  // units that toggle. It lands on each virtual ground, and the op-amp moves it onto the
+  // integrating capacitor. DAC1 units carry their own charge, since the rotation spreads their
+  // mismatch; DAC2's is one figure, divided down by int1's gain in the band.
   function automatic void switch_units(logic [6:0] next1, logic [6:0] next2);
-    state.vc1 += p.isi1 * $countones(next1 ^ held1) / p.c1;
+    for (int k = 0; k < UNITS; k++)
+      if (next1[k] != held1[k]) state.vc1 += p.isi1[k] / p.c1;
     state.vc2 += p.isi2 * $countones(next2 ^ held2) / p.c2;
     held1 = next1;
     held2 = next2;

@@ -29,7 +29,7 @@ package moodsm_model_pkg;
     real rin;
     real c1;
     real ru1[UNITS];
-    real isi1;                            // charge a DAC1 unit's edge adds, either way, C
+    real isi1[UNITS];                     // charge each DAC1 unit's edge adds, either way, C
     real a1;
     real gbw1;
     real vos1;
@@ -53,9 +53,10 @@ package moodsm_model_pkg;
   // NAMES
   function automatic void required(ref string names[$]);
     names = '{"fclk", "cycles", "seed", "rotate", "vfs", "u_dc", "u_amp", "u_freq", "noise_vrms",
-              "band", "dac_delay", "rin", "c1", "isi1", "a1", "gbw1", "vos1", "swing1", "r2", "c2",
-              "rz", "isi2", "a2", "gbw2", "vos2", "swing2"};
+              "band", "dac_delay", "rin", "c1", "a1", "gbw1", "vos1", "swing1", "r2", "c2", "rz",
+              "isi2", "a2", "gbw2", "vos2", "swing2"};
     for (int k = 0; k < UNITS; k++) names.push_back($sformatf("ru1_%0d", k));
+    for (int k = 0; k < UNITS; k++) names.push_back($sformatf("isi1_%0d", k));
     for (int k = 0; k < UNITS; k++) names.push_back($sformatf("ru2_%0d", k));
     for (int k = 0; k < UNITS; k++) names.push_back($sformatf("thr_%0d", k));
   endfunction
@@ -215,7 +216,6 @@ package moodsm_model_pkg;
     p.band       = value["band"];
     p.rin        = value["rin"];
     p.c1         = value["c1"];
-    p.isi1       = value["isi1"];
     p.a1         = value["a1"];
     p.gbw1       = value["gbw1"];
     p.vos1       = value["vos1"];
@@ -230,6 +230,7 @@ package moodsm_model_pkg;
     p.swing2     = value["swing2"];
     for (int k = 0; k < UNITS; k++) begin
       p.ru1[k] = value[$sformatf("ru1_%0d", k)];
+      p.isi1[k] = value[$sformatf("isi1_%0d", k)];
       p.ru2[k] = value[$sformatf("ru2_%0d", k)];
       p.thr[k] = value[$sformatf("thr_%0d", k)];
     end

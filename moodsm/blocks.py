@@ -248,19 +248,12 @@ DAC_DECK = """* moodsm block run: DAC switch delay and the charge that each unit
 
 {supply}
 * DAC UNITS
-* One DAC1 and one DAC2 unit, each on its own switch, into virtual grounds at the references'
-* midpoint. sel has the bridge's 0.1 ns edges and toggles every period, as a unit does at most.
+* Each DAC1 unit and one DAC2 unit on its own switch, into virtual grounds at the references'
+* midpoint, so that each draws its own mismatch. sel has the bridge's 0.1 ns edges and toggles
+* every period, as a unit does at most.
 vsel sel 0 dc 0 pulse(0 {{vdd}} {{edge}} 0.1n 0.1n {{period-0.1n}} {{2*period}})
-xswitch1 sel op1 on1 vrefp vrefn vdd vss dacsw
-xswitch2 sel op2 on2 vrefp vrefn vdd vss dacsw
-xunit1p op1 ground1p vss sky130_fd_pr__res_high_po W=1.41 L=1093.02
-xunit1n on1 ground1n vss sky130_fd_pr__res_high_po W=1.41 L=1093.02
-xunit2p op2 ground2p vss sky130_fd_pr__res_high_po W=0.69 L=752.66
-xunit2n on2 ground2n vss sky130_fd_pr__res_high_po W=0.69 L=752.66
-vground1p ground1p 0 {{(vrefp+vrefn)/2}}
-vground1n ground1n 0 {{(vrefp+vrefn)/2}}
-vground2p ground2p 0 {{(vrefp+vrefn)/2}}
-vground2n ground2n 0 {{(vrefp+vrefn)/2}}
+vmiddle ground 0 {{(vrefp+vrefn)/2}}
+{units}
 
 .control
 set num_threads=1
@@ -268,33 +261,26 @@ set num_threads=1
 * STATIC CURRENTS
 * differential current into the grounds, op side less on side, with sel low and high
 op
-let low1 = i(vground1p) - i(vground1n)
-let low2 = i(vground2p) - i(vground2n)
-print low1 low2
+{print_low}
 alter vsel dc = $&vdd_level
 op
-let high1 = i(vground1p) - i(vground1n)
-let high2 = i(vground2p) - i(vground2n)
-print high1 high2
+{print_high}
 alter vsel dc = 0
 
 * TOGGLING
 * Eight edges after two periods of start-up. A 20 ps step ceiling reads the charge of an edge
 * within 1 % of a 5 ps one.
 tran 10p $&toggle_stop 0 20p
-let unit1 = i(vground1p) - i(vground1n)
-let unit2 = i(vground2p) - i(vground2n)
-meas tran charge1 integ unit1 from=$&toggle_start to=$&toggle_stop
-meas tran charge2 integ unit2 from=$&toggle_start to=$&toggle_stop
+{integrals}
 
 * DELAY
-* sel to each output at the references' midpoint, both edges of sel
+* sel to each output of the first DAC1 unit at the references' midpoint, both edges of sel
 meas tran sel_rise when v(sel)=$&half_vdd rise=2
 meas tran sel_fall when v(sel)=$&half_vdd fall=2
-meas tran op_rise when v(op1)=$&middle rise=2
-meas tran op_fall when v(op1)=$&middle fall=2
-meas tran on_rise when v(on1)=$&middle rise=2
-meas tran on_fall when v(on1)=$&middle fall=2
+meas tran op_rise when v(op1_0)=$&middle rise=2
+meas tran op_fall when v(op1_0)=$&middle fall=2
+meas tran on_rise when v(on1_0)=$&middle rise=2
+meas tran on_fall when v(on1_0)=$&middle fall=2
 let switch_delay = max(max(op_rise - sel_rise, on_fall - sel_rise), max(op_fall - sel_fall, on_rise - sel_fall))
 print switch_delay
 .endc
@@ -359,8 +345,27 @@ def threshold_deck(header, netlist, steps=8):
                                  print_taps=taps, print_thresholds=bound + "\n" + found, steps=steps)
 
 
+DAC_UNITS = (("1", UNITS, "W=1.41 L=1093.02"), ("2", 1, "W=0.69 L=752.66"))
+
+
 def dac_deck(header, netlist):
-    return DAC_DECK.format(header=header, netlist=netlist, supply=SUPPLY, toggles=TOGGLES)
+    """Every DAC1 unit and one DAC2 unit toggled on their own switches. A 0 V source on each side
+    reads the current."""
+    units, low, high, integrals = [], [], [], []
+    for dac, count, size in DAC_UNITS:
+        for unit in range(count):
+            name = f"{dac}_{unit}"
+            units += [f"xswitch{name} sel op{name} on{name} vrefp vrefn vdd vss dacsw",
+                      f"xunit{name}p op{name} meter{name}p vss sky130_fd_pr__res_high_po {size}",
+                      f"xunit{name}n on{name} meter{name}n vss sky130_fd_pr__res_high_po {size}",
+                      f"vmeter{name}p meter{name}p ground 0", f"vmeter{name}n meter{name}n ground 0"]
+            current = f"i(vmeter{name}p) - i(vmeter{name}n)"
+            low.append(_print(f"low{name}", current))
+            high.append(_print(f"high{name}", current))
+            integrals += [f"let unit{name} = {current}",
+                          f"meas tran charge{name} integ unit{name} from=$&toggle_start to=$&toggle_stop"]
+    return DAC_DECK.format(header=header, netlist=netlist, supply=SUPPLY, toggles=TOGGLES, units="\n".join(units),
+                           print_low="\n".join(low), print_high="\n".join(high), integrals="\n".join(integrals))
 
 
 # ANALYSIS
@@ -507,8 +512,10 @@ def measure(folder, header, netlist, env, noise=True):
     deck.write_text(dac_deck(header, netlist))
     log = run.ngspice(deck, folder / "dac.log")
     period = 1.0 / float(env["fclk"])
-    for stage in (1, 2):
-        parameters[f"isi{stage}"] = edge_charge(run.measured(log, f"charge{stage}"), run.measured(log, f"high{stage}"),
-                                                run.measured(log, f"low{stage}"), period)
+    charge = lambda name: edge_charge(run.measured(log, f"charge{name}"), run.measured(log, f"high{name}"),  # noqa: E731
+                                      run.measured(log, f"low{name}"), period)
+    for unit in range(UNITS):
+        parameters[f"isi1_{unit}"] = charge(f"1_{unit}")
+    parameters["isi2"] = charge("2_0")
     parameters["dac_delay"] = ckl_delay + BRIDGE_DELAY + run.measured(log, "switch_delay")
     return parameters

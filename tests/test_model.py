@@ -45,14 +45,27 @@ def _dc_run(tmp_path, name, **changes):
     return record.codes[SETTLE:], record.x1[SETTLE:]
 
 
+def _dac1_charges(charges):
+    return {f"isi1_{unit}": charge for unit, charge in enumerate(charges)}
+
+
 def test_dac1_edge_charge_acts_as_an_input(tmp_path):
     # the rotated DAC toggles min(k[n-1] + k[n], 14 - k[n-1] - k[n]) units a cycle
     charge, rin = 1e-15, 36e3
     codes, _ = _dc_run(tmp_path, "plain")
-    shifted, _ = _dc_run(tmp_path, "isi1", isi1=charge)
+    shifted, _ = _dc_run(tmp_path, "isi1", **_dac1_charges([charge] * 7))
     toggles = np.minimum(shifted[1:] + shifted[:-1], 14 - shifted[1:] - shifted[:-1]).mean()
     expected = charge * rin * toggles / PERIOD
     assert measure.plain_mean(shifted) - measure.plain_mean(codes) == pytest.approx(expected, rel=0.05)
+
+
+def test_dac1_edge_charge_follows_each_unit(tmp_path):
+    # rotation toggles every unit equally often, so the charge of one unit counts a seventh
+    codes, _ = _dc_run(tmp_path, "plain")
+    spread, _ = _dc_run(tmp_path, "spread", **_dac1_charges([1e-15] * 7))
+    single, _ = _dc_run(tmp_path, "single", **_dac1_charges([7e-15, 0, 0, 0, 0, 0, 0]))
+    shift = measure.plain_mean(spread) - measure.plain_mean(codes)
+    assert measure.plain_mean(single) - measure.plain_mean(codes) == pytest.approx(shift, rel=0.1)
 
 
 def test_dac2_edge_charge_moves_int1(tmp_path):

@@ -43,7 +43,7 @@ PARAMETERS = [
     ("a2", "Op-amp 2 DC gain (V/V)", 1), ("gbw2", "Op-amp 2 GBW with its load (MHz)", 1e-6),
     ("swing2", "int2 swing, differential (V)", 1), ("dac_delay", "DAC delay after the falling edge (ns)", 1e9),
     ("noise_vrms", "Input noise to 125 kHz (uVrms)", 1e6),
-    ("isi1", "Charge of a DAC1 unit's edge (aC)", 1e18), ("isi2", "Charge of a DAC2 unit's edge (aC)", 1e18),
+    ("isi2", "Charge of a DAC2 unit's edge (aC)", 1e18),
 ]
 
 
@@ -57,9 +57,10 @@ def parameters(spec):
     print("|---|" + "---|" * len(CORNERS))
     for name, label, scale in PARAMETERS:
         print(f"| {label} | " + " | ".join(f"{found[corner][name] * scale:.4g}" for corner in CORNERS) + " |")
-    for prefix, label in (("ru1", "DAC1 units a side (kOhm)"), ("ru2", "DAC2 units a side (kOhm)")):
-        cells = [f"{min(found[c][f'{prefix}_{k}'] for k in range(7)) / 1e3:.5g} to "
-                 f"{max(found[c][f'{prefix}_{k}'] for k in range(7)) / 1e3:.5g}" for c in CORNERS]
+    for prefix, label, scale in (("ru1", "DAC1 units a side (kOhm)", 1e-3), ("ru2", "DAC2 units a side (kOhm)", 1e-3),
+                                 ("isi1", "Charge of a DAC1 unit's edge (aC)", 1e18)):
+        cells = [f"{min(found[c][f'{prefix}_{k}'] for k in range(7)) * scale:.5g} to "
+                 f"{max(found[c][f'{prefix}_{k}'] for k in range(7)) * scale:.5g}" for c in CORNERS]
         print(f"| {label} | " + " | ".join(cells) + " |")
     cells = [f"{max(abs(found[c][f'thr_{j}'] - (j - 3) / 14 * found[c]['vfs']) for j in range(7)) * 1e3:.2f}"
              for c in CORNERS]
