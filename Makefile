@@ -79,14 +79,22 @@ doc/img/int1_layout.png: build/gds/int1.gds tools/plot_layout.py
 # SWEEPS
 # longer than CI; results are recorded in doc/
 
-# The recorded tt run that tests/test_model_agreement.py holds the model to: the harmonics bench at
-# tt, then its model parameters and transistor codes into tests/cases/harmonics_tt.json.
-.PHONY: harmonics-case
-harmonics-case: netlist logic model layout
-	signoff sim signoff/moodsm.toml harmonics --corner tt -j 1 --out build/harmonics-case
-	$(PYTHON) tools/record_harmonics_case.py build/harmonics-case/spec/harmonics/tt
+# The harmonics bench at tt, ss and ff, two ngspice runs a corner (doc/harmonics.md; CI runs ss).
+# harmonics-case then writes the tt run's model parameters and transistor codes into
+# tests/cases/harmonics_tt.json, which tests/test_model_agreement.py holds the model to.
+HARMONICS_DIR ?= build/harmonics-run
 
-# Long transistor spectra at tt, ss and ff beside the model (doc/spectrum.md). The sweep goes on
+.PHONY: harmonics-corners harmonics-case
+harmonics-corners: netlist logic model layout
+	@mkdir -p $(dir $(HARMONICS_DIR))
+	signoff sim signoff/moodsm.toml harmonics --corner tt,ss,ff -j 3 --out $(HARMONICS_DIR) \
+	  > $(HARMONICS_DIR).log 2>&1; status=$$?; \
+	  $(PYTHON) tools/spectrum_table.py $(HARMONICS_DIR) --bench harmonics; exit $$status
+
+harmonics-case:
+	$(PYTHON) tools/record_harmonics_case.py $(HARMONICS_DIR)/spec/harmonics/tt
+
+# Long transistor spectra at tt, ss and ff beside the model (doc/harmonics.md). The sweep goes on
 # past a failed corner, and the table shows it.
 SPECTRUM_DIR ?= build/spectrum
 
@@ -96,6 +104,7 @@ spectrum: netlist logic model layout
 	signoff sim sweeps/spectrum.toml spectrum --corner tt,ss,ff -j 3 --out $(SPECTRUM_DIR) \
 	  > $(SPECTRUM_DIR).log 2>&1; status=$$?; \
 	  $(PYTHON) tools/spectrum_table.py $(SPECTRUM_DIR); exit $$status
+
 .PHONY: cpu-compare
 cpu-compare:
 	bash tools/cpu_compare.sh
@@ -136,6 +145,8 @@ signoff: netlist logic model layout
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
 	done
+	@echo "== harmonics of the transistor sine beside the model's (harmonics bench)"
+	$(PYTHON) tools/spectrum_table.py build/signoff/moodsm --bench harmonics
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import pathlib
 import sys
 
@@ -10,6 +11,11 @@ SETTLE = 64
 TONE_BIN, TONE_POINTS = 7, 4096      # 27.34 kHz at 16 MHz, coherent in the long record
 LEVEL_DBFS = -3.0
 SEEDS = 8                            # model runs with noise in the long record
+# The short record is two runs side by side, the second with the tone inverted, so that it reads
+# the tone half a period later: 1.54 periods after the fit's filter between them, for the wall
+# time of one 640-cycle run.
+HALF_RECORD = 576
+SIGNS = (1, -1)
 
 DECK = """* moodsm harmonics bench: -3 dBFS at {frequency} Hz, {cycles} cycles
 .include {header}
@@ -31,34 +37,45 @@ save v(dout2) v(dout1) v(dout0)
 tran 2n {stop} 0 4n
 set wr_singlescale
 set wr_vecnames
-wrdata codes.data v(dout2) v(dout1) v(dout0)
+wrdata {name}.data v(dout2) v(dout1) v(dout0)
 .endc
 .end
 """
 
 
-def transistor_codes(env, folder, frequency, cycles):
+def transistor_deck(env, folder, frequency, cycles, name, sign=1):
     fclk = float(env["fclk"])
-    deck = folder / "harmonics.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(
         header=env["header"], netlist=env["netlist"], modulator=run.localise("netlist/moodsm.spice", folder),
-        rig=run.localise("benches/rig.spice", folder), amplitude=10 ** (LEVEL_DBFS / 20), frequency=frequency,
-        cycles=cycles, stop=timing.edges(fclk, cycles + 1)[-1] + 0.25 / fclk))
-    before = model.children_cpu()
-    run.ngspice(deck, folder / "harmonics.log")
-    cpu = model.children_cpu() - before
-    columns = waves.read_wrdata(folder / "codes.data", ["time", "v(dout2)", "v(dout1)", "v(dout0)"])
-    instants = timing.code_instants(fclk, cycles)
+        rig=run.localise("benches/rig.spice", folder), amplitude=sign * 10 ** (LEVEL_DBFS / 20),
+        frequency=frequency, cycles=cycles, stop=timing.edges(fclk, cycles + 1)[-1] + 0.25 / fclk, name=name))
+    return deck
+
+
+def transistor_codes(env, folder, cycles, name):
+    """The codes after settling that a finished deck wrote."""
+    columns = waves.read_wrdata(folder / f"{name}.data", ["time", "v(dout2)", "v(dout1)", "v(dout0)"])
+    instants = timing.code_instants(float(env["fclk"]), cycles)
     bits = [waves.logic_bits(waves.sample(columns["time"], columns[f"v(dout{bit})"], instants), float(env["vdd"]))
             for bit in (2, 1, 0)]
-    return waves.codes_from_bits(*bits)[SETTLE:], cpu
+    return waves.codes_from_bits(*bits)[SETTLE:]
 
 
-def model_codes(env, parameters, folder, frequency, cycles, noise_vrms, seed, name):
+def run_decks(decks):
+    """Runs the decks at once, one ngspice each; returns the CPU seconds that they took together."""
+    before = model.children_cpu()
+    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+        for done in [pool.submit(run.ngspice, deck, deck.with_suffix(".log")) for deck in decks]:
+            done.result()
+    return model.children_cpu() - before
+
+
+def model_codes(env, parameters, folder, frequency, cycles, noise_vrms, seed, name, sign=1):
     fullscale = float(env["vrefp"]) - float(env["vrefn"])
     params = {"fclk": float(env["fclk"]), "cycles": model.RESET_CYCLES + cycles, "seed": seed, "rotate": 1,
-              "vfs": fullscale, "u_dc": 0.0, "u_amp": fullscale * 10 ** (LEVEL_DBFS / 20), "u_freq": frequency,
-              "band": blocks.BAND, **parameters, "noise_vrms": noise_vrms}
+              "vfs": fullscale, "u_dc": 0.0, "u_amp": sign * fullscale * 10 ** (LEVEL_DBFS / 20),
+              "u_freq": frequency, "band": blocks.BAND, **parameters, "noise_vrms": noise_vrms}
     record, _ = model.run(params, folder, name)
     return record.codes[model.RESET_CYCLES + SETTLE:]
 
@@ -70,14 +87,23 @@ def print_fit(prefix, fit):
     print(f"{prefix}sndr_fit_db = {fit.sndr_db:.2f}")
 
 
-def short_record(env, parameters, folder, frequency, record):
-    """HD2 to HD5 by a fit to the record, and the loop's noise shaping far above the band, for the
-    transistors and the noiseless model on the same stimulus."""
-    codes, cpu = transistor_codes(env, folder, frequency, SETTLE + record)
-    (folder / "transistor_codes.txt").write_text("".join(f"{code}\n" for code in codes))
-    modelled = model_codes(env, parameters, folder, frequency, SETTLE + record, 0.0, 1, "model_short")
+def short_record(env, parameters, folder, frequency):
+    """HD2 to HD5 by a fit to two half records, the tone plain and inverted, and the loop's noise
+    shaping far above the band, for the transistors and the noiseless model on the same stimulus."""
+    fclk = float(env["fclk"])
+    cycles = SETTLE + HALF_RECORD
+    names = [f"half_{'plain' if sign > 0 else 'inverted'}" for sign in SIGNS]
+    cpu = run_decks([transistor_deck(env, folder, frequency, cycles, name, sign) for name, sign in zip(names, SIGNS)])
+    starts = [0.0 if sign > 0 else fclk / frequency / 2 for sign in SIGNS]
+    measured, modelled = [], []
+    for name, sign, start in zip(names, SIGNS, starts):
+        codes = transistor_codes(env, folder, cycles, name)
+        (folder / f"transistor_{name}.txt").write_text("".join(f"{code}\n" for code in codes))
+        measured.append(harmonics.Segment(measure.code_to_fs(codes), start))
+        ideal = model_codes(env, parameters, folder, frequency, cycles, 0.0, 1, f"model_{name}", sign)
+        modelled.append(harmonics.Segment(measure.code_to_fs(ideal), start))
 
-    result = harmonics.compare(measure.code_to_fs(codes), measure.code_to_fs(modelled), frequency, float(env["fclk"]))
+    result = harmonics.compare(measured, modelled, frequency, fclk, blocks.BAND)
     for prefix, fit, bands in zip(("", "model_"), result.fits, result.bands):
         print_fit(prefix, fit)
         print(f"{prefix}noise_1_4mhz_db = {bands[0]:.2f}")
@@ -92,7 +118,9 @@ def long_record(env, parameters, folder, frequency, record):
     """SNDR, SFDR and HD2 to HD5 from a coherent record's spectrum, for the transistors, the
     noiseless model and the model with its noise over several seeds."""
     tone = spectrum.Tone(TONE_BIN * record // TONE_POINTS, record, float(env["fclk"]))
-    codes, cpu = transistor_codes(env, folder, frequency, SETTLE + record)
+    deck = transistor_deck(env, folder, frequency, SETTLE + record, "long")
+    cpu = run_decks([deck])
+    codes = transistor_codes(env, folder, SETTLE + record, "long")
     streams = [("", codes), ("model_", model_codes(env, parameters, folder, frequency, SETTLE + record, 0.0, 1,
                                                    "model_long"))]
     for prefix, stream in streams:
@@ -111,24 +139,26 @@ def long_record(env, parameters, folder, frequency, record):
 
 def main():
     parser = argparse.ArgumentParser(description="Transistor and model sine at -3 dBFS near 27 kHz.")
-    parser.add_argument("--record", type=int, default=1024, help="recorded cycles after 64 settling ones")
+    parser.add_argument("--record", type=int, help="one coherent record of this many cycles after 64 settling "
+                        f"ones, a multiple of {TONE_POINTS}, read by its spectrum; without it, two half records "
+                        f"of {HALF_RECORD} cycles read by a fit")
     args = parser.parse_args()
     env = run.environment("dir", "header", "netlist", "fclk", "vdd", "vrefp", "vrefn")
     folder = pathlib.Path(env["dir"])
-    if args.record % TONE_POINTS and TONE_POINTS % args.record:
-        raise SystemExit(f"the record must divide or be a multiple of {TONE_POINTS} cycles")
+    if args.record is not None and (args.record <= 0 or args.record % TONE_POINTS):
+        raise SystemExit(f"the record must be a multiple of {TONE_POINTS} cycles")
     frequency = TONE_BIN * float(env["fclk"]) / TONE_POINTS
 
-    parameters = blocks.measure(folder, env["header"], env["netlist"], env, noise=args.record >= TONE_POINTS)
+    parameters = blocks.measure(folder, env["header"], env["netlist"], env, noise=args.record is not None)
     blocks_cpu = model.children_cpu()
     for unit in range(blocks.UNITS):
         print(f"isi1_{unit}_c = {parameters[f'isi1_{unit}']:.4g}")
     print(f"isi2_c = {parameters['isi2']:.4g}")
 
-    if args.record >= TONE_POINTS:
+    if args.record is not None:
         cpu = long_record(env, parameters, folder, frequency, args.record)
     else:
-        cpu = short_record(env, parameters, folder, frequency, args.record)
+        cpu = short_record(env, parameters, folder, frequency)
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -4,7 +4,8 @@ Design review
 The plan of moodsm was reviewed before design began, again for the common-mode loop break
 point, and once more after the first whole-modulator landing (L1 to L5); X1 to X5 are the cases
 that failed at the crossed corners (doc/crossed_corners.md), and F1 and F2 were found when the
-logic went through the stock flow. Each finding below was shown with a
+logic went through the stock flow. S6, S12 and S15 come from the review of the signed-off
+design, and H1 to H4 were found while mending S15. Each finding below was shown with a
 failing case and fixed in the plan or the circuit, or, where the Fix column says so, listed on
 signoff/pending. The last column names the test or run of this project that covers it. Runs are
 ``signoff run signoff/moodsm.toml`` unless a unit test or another run is named.
@@ -202,3 +203,81 @@ signoff/pending. The last column names the test or run of this project that cove
        constraints give it.
      - flow_setup_slack and flow_hold_slack with that input delay; the reset test in Icarus
        shows no unknown output after the first reset edge.
+   * - S6
+     - The sign-off transients (KLU, 1 pC charge tolerance, 4 ns ceiling) were never put side by
+       side with tighter settings on a dynamic figure. The kick bench reads int2 at the clock
+       source's edge, about 4.25 ns before the comparators sample at ss, and its solver made
+       decisions non-monotonic by about 9 mV in a ramp deck.
+     - A wrong figure
+     - Side-by-side runs of the whole modulator (doc/notes/sim-dac-edge-steps.md): the 1 pC
+       tolerance over-reads the charge of each DAC1 edge by 1.15 to 2.5 times, because the steps
+       grow past the settling of the unit resistors' segments. The harmonics bench and make
+       spectrum run with ngspice's default charge tolerance; dc and sine keep the 1 pC one, whose
+       error there is an offset of about 0.03 % FS. The kick bench is not reworked, and its
+       scatter figures stay on signoff/pending (crossed-quantizer-scatter) marked as mostly the
+       bench's.
+     - The harmonics bench (at ss in CI, at tt, ss and ff in ``make harmonics-corners``,
+       doc/harmonics.md), whose transistor harmonics follow the model's within -98 dBc; the
+       side-by-side runs in the note.
+   * - S12
+     - model_agreement compares DC means only. A model with Rz halved and both GBWs divided by
+       three still agreed within 0.095 % FS while its SNDR fell by 6.5 dB.
+     - The model's SNDR and SFDR are never compared with the transistors
+     - The harmonics bench runs a transistor sine and the model on the same stimulus at every
+       corner. model_harmonics holds the largest harmonic by which they differ to -85 dBc, and
+       model_noise_shaping holds their shaped noise at 1 to 4 and 4 to 8 MHz within 2 dB, a
+       figure that follows the loop's noise transfer function.
+     - model_harmonics and model_noise_shaping at ss in CI, and at tt and ff in ``make
+       harmonics-corners`` (doc/harmonics.md: 2.8 dB at ff, over the 2 dB, listed on
+       signoff/pending as model-noise-shaping-ff); the planted fault model_rz_halved (Rz halved in
+       the model) fails tests/test_model_agreement.py by 7.6 dB, which holds the model to a
+       recorded tt run of the bench (tests/cases/harmonics_tt.json).
+   * - S15
+     - A 4096-cycle transistor sine at -3 dBFS read SNDR 70.3 dB (HD2 -72 dBc) at tt, 67.5 dB
+       (HD2 -69 dBc) at ss and 77.4 dB (HD4 -81 dBc) at ff; the model gave 81.6 to 88.7 dB. The
+       sndr and sfdr rows were met only on the model.
+     - Fails the main figure
+     - The cause is the DAC switch cell (H1 below) together with the solver (S6). The cell is
+       mended, the remaining edge charge of each DAC unit is a model parameter from a block run
+       at the same corner, and the harmonics row holds HD2 and HD3 of a transistor sine to
+       -85 dBc: -98.7, -92.8 and -97.5 dBc at tt, ss and ff. No coherent transistor spectrum of
+       the mended circuit exists yet: ``make spectrum`` needs about 24,000 s of CPU a corner and
+       was stopped (signoff/pending, make-spectrum).
+     - harmonics at ss in CI; ``make harmonics-corners`` (doc/harmonics.md).
+   * - H1
+     - dacsw drove its op output through three inverter stages from sel and its on output through
+       two, so the two edges of op - on were not mirror images and every edge of a unit left
+       charge of one sign on the virtual ground: 70 aC at tt, 129 aC at ss. With rotation the
+       number of toggling units is an even function of the signal, so this came out as HD2
+       (-78.5 dBc in the model at tt).
+     - Fails sndr and sfdr on transistors
+     - M3 and M4 of dacsw (the sel_buf inverter) from 1 and 2 um to 0.55 and 0.9 um, so that its
+       skew cancels twice that of sel_n at every process skew: 2, 6 and 2 aC at tt, ss and ff
+       (doc/notes/hunt-dac-edge-charge.md). The DAC block run measures each unit's charge and the
+       model adds it at each edge (isi1_0 to isi1_6, isi2).
+     - harmonics at ss in CI, which prints each unit's charge from its block run (isi1_0_c to
+       isi1_6_c, isi2_c); tests/test_model.py checks that the model adds the charge of each unit.
+   * - H2
+     - With the kit's mismatch a single DAC1 unit's edge charge ranges from -107 to +98 aC. In
+       the model with ten samples' charges at tt, HD2 reads -83.6 dBc in one sample.
+     - Misses the harmonics row's -85 dBc in one sample of ten; the sfdr and sndr limits hold
+     - Not mended; listed on signoff/pending (dacsw-mismatch-isi). Larger gate-driver pull-ups
+       would cut the spread but upset the delay balance of H1.
+     - The table in doc/notes/hunt-dac-edge-charge.md (not in CI: the dc bench's mismatch
+       samples do not run the model).
+   * - H3
+     - The DAC switches' sel comes from XSPICE bridges with equal rise and fall. A logic output
+       whose edges differ by a few ps adds an edge charge of the H1 kind.
+     - May cost HD2
+     - Not simulated; listed on signoff/pending (dac-sel-edge-skew).
+     - None yet.
+   * - H4
+     - The harmonics bench needs the default charge tolerance, which takes about 2.7 times the
+       time points of the sign-off settings: CPUPLACEHOLDER.
+     - CI time
+     - The bench records 1,152 cycles as two half records side by side, the tone plain and
+       inverted, read together by one fit, so that its wall time is that of one 640-cycle run,
+       and CI runs it at ss alone, the corner with the largest harmonics; tt and ff run in
+       ``make harmonics-corners``. The CPU is not cut: three cheaper solver settings were tried and each was wrong by
+       several dB (doc/notes/sim-dac-edge-steps.md). Listed on signoff/pending (ci-cpu-budget).
+     - .ci/run prints its CPU (GNU time); the README records it.

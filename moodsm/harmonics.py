@@ -46,6 +46,12 @@ def lowpass(levels, fclk, cutoff=LOWPASS_HZ, taps=TAPS):
     return np.convolve(values, kernel(fclk, cutoff, taps), mode="valid")
 
 
+Segment = collections.namedtuple("Segment", "levels start")
+Segment.__doc__ = """A record of one feedback level a clock, and where it starts on the tone's time
+axis, in clock periods. A record of the same stimulus with the tone inverted starts half a tone
+period later than the plain one."""
+
+
 def fit(levels, frequency, fclk, count=HARMONICS):
     """Least-squares fit of DC, a ramp and count harmonics of a tone to a low-passed record.
 
@@ -54,30 +60,49 @@ def fit(levels, frequency, fclk, count=HARMONICS):
     fit's residual gives. That SNDR counts the noise up to the filter's stop band, so it reads
     below a full spectrum's and only serves to compare two records of the same length.
     """
+    return fit_segments([Segment(levels, 0.0)], frequency, fclk, count)
+
+
+def fit_segments(segments, frequency, fclk, count=HARMONICS):
+    """fit() over several records of one stimulus: each has its own DC and ramp, and all share the
+    harmonics, placed by each record's start."""
     frequency, fclk = measure.finite("frequency", frequency), measure.finite("fclk", fclk)
     if count < 2:
         raise ValueError("the fit needs the fundamental and at least one harmonic")
     if not 0 < count * frequency < LOWPASS_HZ:
         raise ValueError(f"harmonic {count} of the tone must lie below the {LOWPASS_HZ / 1e3:g} kHz filter")
-    filtered = lowpass(levels, fclk)
-    if filtered.size * frequency / fclk < MIN_PERIODS:
-        raise ValueError(f"the filtered record holds under {MIN_PERIODS} periods of the tone")
+    if not segments:
+        raise ValueError("the fit needs at least one record")
+    filtered = [lowpass(segment.levels, fclk) for segment in segments]
+    total = sum(part.size for part in filtered)
+    if total * frequency / fclk < MIN_PERIODS:
+        raise ValueError(f"the filtered records hold under {MIN_PERIODS} periods of the tone")
 
-    index = np.arange(filtered.size)
-    columns = [np.ones(filtered.size), (index - index.mean()) / filtered.size]
-    for harmonic in range(1, count + 1):
-        angle = 2 * np.pi * harmonic * frequency / fclk * index
-        columns += [np.cos(angle), np.sin(angle)]
-    basis = np.column_stack(columns)
-    coefficients, *_ = np.linalg.lstsq(basis, filtered, rcond=None)
+    rows = []
+    for number, (segment, part) in enumerate(zip(segments, filtered)):
+        index = np.arange(part.size)
+        # the filter's first output lies (TAPS - 1) / 2 samples into its record
+        time = index + (TAPS - 1) / 2 + measure.finite("start", segment.start)
+        columns = []
+        for other in range(len(segments)):
+            own = other == number
+            columns += [np.full(part.size, 1.0 if own else 0.0),
+                        (index - index.mean()) / part.size if own else np.zeros(part.size)]
+        for harmonic in range(1, count + 1):
+            angle = 2 * np.pi * harmonic * frequency / fclk * time
+            columns += [np.cos(angle), np.sin(angle)]
+        rows.append(np.column_stack(columns))
+    basis, values = np.vstack(rows), np.concatenate(filtered)
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
     # each amplitude is taken back through the filter's droop at its own frequency
     taps = kernel(fclk)
     droop = np.array([gain(taps, harmonic * frequency, fclk) for harmonic in range(1, count + 1)])
-    amplitudes = np.hypot(coefficients[2::2], coefficients[3::2]) / droop
+    first = 2 * len(segments)
+    amplitudes = np.hypot(coefficients[first::2], coefficients[first + 1::2]) / droop
     if amplitudes[0] <= 0:
         raise ValueError("the record holds no tone at that frequency")
 
-    residual = filtered - basis @ coefficients
+    residual = values - basis @ coefficients
     distortion = residual.var() + np.sum(amplitudes[1:] ** 2) / 2
     sndr = 10 * math.log10(amplitudes[0] ** 2 / 2 / distortion) if distortion > 0 else math.inf
     with np.errstate(divide="ignore"):
@@ -85,12 +110,16 @@ def fit(levels, frequency, fclk, count=HARMONICS):
     return Fit(float(amplitudes[0]), [float(value) for value in dbc], amplitudes, sndr)
 
 
-def largest_gap_dbc(first, second):
+def largest_gap_dbc(first, second, orders=None):
     """Largest difference of two fits' harmonic amplitudes, relative to the first's fundamental,
-    in dBc: the size of a harmonic that one record has and the other lacks."""
+    in dBc: the size of a harmonic that one record has and the other lacks. orders, when given,
+    limits it to those harmonics (2 for HD2)."""
     if len(first.amplitudes) != len(second.amplitudes):
         raise ValueError("the fits hold different numbers of harmonics")
-    gap = np.max(np.abs(np.asarray(first.amplitudes[1:]) - np.asarray(second.amplitudes[1:])))
+    chosen = range(2, len(first.amplitudes) + 1) if orders is None else list(orders)
+    if not chosen or any(not 2 <= order <= len(first.amplitudes) for order in chosen):
+        raise ValueError("the orders must be harmonics that both fits hold")
+    gap = max(abs(first.amplitudes[order - 1] - second.amplitudes[order - 1]) for order in chosen)
     return 20 * math.log10(gap / first.amplitude) if gap > 0 else -math.inf
 
 
@@ -121,10 +150,22 @@ def noise_bands_db(levels, fclk, bands=NOISE_BANDS):
 Comparison = collections.namedtuple("Comparison", "fits bands harmonic_gap_dbc ntf_gap_db")
 
 
-def compare(first, second, frequency, fclk):
-    """Fits and noise bands of two records of the same stimulus (transistors first), the largest
-    harmonic by which they differ, and the largest gap of their noise bands in dB."""
-    fits = (fit(first, frequency, fclk), fit(second, frequency, fclk))
-    bands = (noise_bands_db(first, fclk), noise_bands_db(second, fclk))
+def segment_bands_db(segments, fclk, bands=NOISE_BANDS):
+    """noise_bands_db() of each record, their powers averaged."""
+    if not segments:
+        raise ValueError("the noise bands need at least one record")
+    powers = np.array([noise_bands_db(segment.levels, fclk, bands) for segment in segments])
+    return [float(value) for value in 10 * np.log10(np.mean(10 ** (powers / 10), axis=0))]
+
+
+def compare(first, second, frequency, fclk, band):
+    """Fits and noise bands of two lists of Segments of the same stimulus (transistors first), the
+    largest harmonic by which they differ among those that fall in the band, and the largest gap
+    of their noise bands in dB."""
+    fits = (fit_segments(first, frequency, fclk), fit_segments(second, frequency, fclk))
+    bands = (segment_bands_db(first, fclk), segment_bands_db(second, fclk))
     gap = float(np.max(np.abs(np.subtract(bands[0], bands[1]))))
-    return Comparison(fits, bands, largest_gap_dbc(fits[0], fits[1]), gap)
+    in_band = [order for order in range(2, HARMONICS + 1) if order * frequency <= band]
+    if not in_band:
+        raise ValueError("no harmonic of the tone falls in the band")
+    return Comparison(fits, bands, largest_gap_dbc(fits[0], fits[1], in_band), gap)

@@ -149,3 +149,16 @@ def test_edge_charge_takes_out_the_static_imbalance():
 def test_edge_charge_refuses_bad_readings(charge, high, low, toggles):
     with pytest.raises(ValueError):
         blocks.edge_charge(charge, high, low, 62.5e-9, toggles)
+
+
+def test_dac_deck_toggles_every_dac1_unit_and_one_dac2_unit():
+    deck = blocks.dac_deck("header.spice", "cells.spice")
+    names = [line.split()[0].lower() for line in deck.splitlines()
+             if line.strip() and line[0].isalpha() and not line.lower().startswith(("let", "meas", "print", "op",
+                                                                                   "tran", "alter", "set"))]
+    assert len(names) == len(set(names)), "an element name is used twice"
+    switches = [name for name in names if name.startswith("xswitch")]
+    assert switches == [f"xswitch1_{unit}" for unit in range(blocks.UNITS)] + ["xswitch2_0"]
+    for unit in range(blocks.UNITS):
+        assert f"meas tran charge1_{unit} integ unit1_{unit}" in deck
+    assert "meas tran charge2_0 integ unit2_0" in deck

@@ -9,9 +9,15 @@ FCLK, POINTS, TONE = 16e6, 1024, 27343.75
 AMPLITUDE = 0.708
 
 
-def record(dbc=(), phase=0.4, noise=0.0, seed=3, points=POINTS):
-    """A tone with harmonics at the given levels (HD2 first) and second-order shaped noise."""
-    index = np.arange(points)
+HALF = FCLK / TONE / 2            # half a tone period, in clock periods
+SEGMENT = 576
+BAND = 125e3
+
+
+def record(dbc=(), phase=0.4, noise=0.0, seed=3, points=POINTS, start=0.0):
+    """A tone with harmonics at the given levels (HD2 first) and second-order shaped noise, from
+    start clock periods on the tone's time axis."""
+    index = np.arange(points) + start
     values = 0.01 + 2e-5 * index + AMPLITUDE * np.sin(2 * np.pi * TONE / FCLK * index + phase)
     for order, level in enumerate(dbc, 2):
         values += AMPLITUDE * 10 ** (level / 20) * np.cos(2 * np.pi * order * TONE / FCLK * index + order * phase)
@@ -69,6 +75,51 @@ def test_fit_refuses_a_bare_fundamental():
         harmonics.fit(record(), TONE, FCLK, count=1)
 
 
+# SEGMENTS
+def halves(dbc=(), noise=0.0, seed=3):
+    """Two records of SEGMENT clocks, the second with the tone inverted (half a period later)."""
+    return [harmonics.Segment(record(dbc, noise=noise, seed=seed, points=SEGMENT), 0.0),
+            harmonics.Segment(record(dbc, noise=noise, seed=seed + 100, points=SEGMENT, start=HALF), HALF)]
+
+
+def test_segments_read_known_harmonics():
+    result = harmonics.fit_segments(halves((-72.0, -90.0, -80.0)), TONE, FCLK)
+    assert result.amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
+    assert result.dbc[0] == pytest.approx(-72.0, abs=0.05)
+    assert result.dbc[1] == pytest.approx(-90.0, abs=0.05)
+    assert result.dbc[2] == pytest.approx(-80.0, abs=0.05)
+
+
+def test_one_segment_is_the_plain_fit():
+    levels = record((-72.0, -90.0), noise=0.01)
+    plain = harmonics.fit(levels, TONE, FCLK)
+    segment = harmonics.fit_segments([harmonics.Segment(levels, 0.0)], TONE, FCLK)
+    assert segment.dbc == pytest.approx(plain.dbc, abs=1e-9)
+
+
+def test_segments_hold_their_level_under_shaped_noise():
+    for seed in range(5):
+        result = harmonics.fit_segments(halves((-72.0, -85.0), noise=0.05, seed=seed), TONE, FCLK)
+        assert result.dbc[0] == pytest.approx(-72.0, abs=1.0)
+        assert result.dbc[1] == pytest.approx(-85.0, abs=3.0)
+
+
+def test_segments_need_their_starts():
+    # the inverted half placed at the start of the plain one cancels most of the fundamental
+    wrong = [harmonics.Segment(part.levels, 0.0) for part in halves((-72.0,))]
+    assert harmonics.fit_segments(wrong, TONE, FCLK).amplitude < 0.5 * AMPLITUDE
+
+
+@pytest.mark.parametrize("segments", [
+    [],
+    [harmonics.Segment(record(points=300), 0.0), harmonics.Segment(record(points=300, start=HALF), HALF)],
+    [harmonics.Segment(record(points=SEGMENT), math.nan)],
+])
+def test_segments_refuse_garbled_input(segments):
+    with pytest.raises(ValueError):
+        harmonics.fit_segments(segments, TONE, FCLK)
+
+
 # GAP
 def test_gap_is_the_harmonic_that_one_record_lacks():
     plain = harmonics.fit(record((-100.0, -100.0)), TONE, FCLK)
@@ -119,10 +170,36 @@ def test_noise_bands_refuse_garbled_input(levels, bands):
 
 # COMPARISON
 def test_compare_a_record_with_itself_and_with_a_louder_one():
-    same = harmonics.compare(record((-90.0,), noise=0.01), record((-90.0,), noise=0.01), TONE, FCLK)
+    one = lambda levels: [harmonics.Segment(levels, 0.0)]  # noqa: E731
+    same = harmonics.compare(one(record((-90.0,), noise=0.01)), one(record((-90.0,), noise=0.01)), TONE, FCLK, BAND)
     assert same.ntf_gap_db == 0.0
     assert same.harmonic_gap_dbc == -math.inf
-    louder = harmonics.compare(record((-80.0,), noise=0.01), record((-100.0,), noise=0.02), TONE, FCLK)
+    louder = harmonics.compare(one(record((-80.0,), noise=0.01)), one(record((-100.0,), noise=0.02)), TONE, FCLK, BAND)
     assert louder.ntf_gap_db == pytest.approx(6.02, abs=0.3)
     assert louder.harmonic_gap_dbc == pytest.approx(-80.9, abs=1.0)
     assert louder.fits[0].dbc[0] == pytest.approx(-80.0, abs=1.0)
+
+
+def test_compare_two_halves():
+    plain, distorted = halves((-100.0,), noise=0.01), halves((-80.0,), noise=0.02)
+    result = harmonics.compare(distorted, plain, TONE, FCLK, BAND)
+    assert result.ntf_gap_db == pytest.approx(6.02, abs=0.5)
+    assert result.harmonic_gap_dbc == pytest.approx(-80.9, abs=1.0)
+
+
+def test_gap_leaves_out_harmonics_beyond_the_band():
+    # HD5 of 27.34 kHz lies at 137 kHz
+    plain = harmonics.fit(record((-100.0, -100.0, -100.0, -100.0)), TONE, FCLK)
+    loud_hd5 = harmonics.fit(record((-100.0, -100.0, -100.0, -70.0)), TONE, FCLK)
+    assert harmonics.largest_gap_dbc(loud_hd5, plain) == pytest.approx(-70.0, abs=0.5)
+    assert harmonics.largest_gap_dbc(loud_hd5, plain, orders=(2, 3, 4)) < -120
+    result = harmonics.compare([harmonics.Segment(record((-100.0, -100.0, -100.0, -70.0)), 0.0)],
+                               [harmonics.Segment(record((-100.0, -100.0, -100.0, -100.0)), 0.0)], TONE, FCLK, BAND)
+    assert result.harmonic_gap_dbc < -120
+
+
+def test_gap_refuses_orders_that_the_fits_lack():
+    plain = harmonics.fit(record(), TONE, FCLK)
+    for orders in ((), (1,), (6,)):
+        with pytest.raises(ValueError):
+            harmonics.largest_gap_dbc(plain, plain, orders)

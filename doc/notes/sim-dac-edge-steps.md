@@ -36,13 +36,32 @@ within a fraction of a nanosecond.
 
 ## Fix
 
-The transistor decks that measure harmonics (the harmonics bench and make spectrum) keep KLU, the
-1 pC tolerance and the 4 ns ceiling, and add two settings:
+The transistor decks that measure harmonics (benches/harmonics.py, run by the harmonics bench and
+by make spectrum) keep KLU and the 4 ns ceiling but go back to ngspice's default charge tolerance.
+On the old cell at tt this read HD2 -79.1 dBc, where the model with the small deck's edge charge
+reads -78.4 dBc on the same record: the solver no longer adds a harmonic of its own. The dc, sine
+and other benches keep the 1 pC tolerance: at dc the error is an offset of about 0.03 % FS, under
+the figures' resolution.
 
-- Gear integration, which damps the segments' modes instead of ringing on them.
-- A PWL source on a node of its own whose corners hold time points at fixed offsets after every
-  falling clock edge: from 1.0 ns (0.2 ns after sel moves), each step 1.15 times the last, 41 points
-  in a period (moodsm/timing.py). Rising and falling edges then see the same steps.
+## Attempts that were not kept
 
-The source is connected to nothing but its own 1 kOhm load. The dc and sine benches keep the older
-settings: at dc the error is an offset of about 0.03 % FS, under the figures' resolution.
+- A 1 ns ceiling with the 1 pC tolerance: HD2 -72.7 dBc at tt (2,813 s of CPU), no better.
+- A charge tolerance of 1e-13 C: HD2 -81.4 dBc at tt on the old cell, 2 dB past the converged
+  figure, for 3,979 s of CPU. trtol, reltol, xmu and a 3e-14 C tolerance were each wrong by a few
+  dB at one corner or another in the small deck.
+- Gear integration with time points held at fixed offsets after every falling clock edge (a PWL
+  source on a node of its own). In the loop deck above it read 6.5e-17 C, the reference, but in the
+  whole modulator it cost as much CPU as the default tolerance, so it was taken out again.
+
+## Cost
+
+The default tolerance takes about 2.7 times the time points of the 1 pC one. A 1088-cycle run took
+6,647 s of CPU at tt on the old cell on a loaded machine, and 3,700 s on the new cell with a 1e-13 C
+tolerance. This is what the harmonics bench costs CI (signoff/pending, ci-cpu-budget).
+
+## Reading a charge from a deck
+
+`meas ... integ` reads unevenly spaced time points as if they were even (Simpson's rule on the
+points), so it is only right where the steps are short and even. The DAC deck of the block runs
+keeps a 20 ps ceiling for this reason (1 % of a 5 ps one). A deck with long steps has to integrate
+the current in the circuit instead, with a current-controlled source into a capacitor.

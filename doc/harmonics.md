@@ -1,0 +1,78 @@
+# Harmonics on transistors
+
+The sndr and sfdr rows are judged on the model, so a transistor-level sine holds the harmonics
+that the circuit makes and the model is compared with it on the same stimulus (S12 and S15 in
+doc/design_review.rst). Two runs serve:
+
+- The harmonics bench (benches/harmonics.py, `make harmonics-corners` at tt, ss and ff; CI runs
+  it at ss). Two whole-modulator runs side by side, each 64 settling and 576 recorded cycles of a
+  -3 dBFS tone at 27.34 kHz, the second with the tone inverted so that it reads the tone half a
+  period later. One least-squares fit of the two records after a 150 kHz low-pass (each record its
+  own DC and ramp, shared harmonics) gives HD2 to HD5, and the power at 1 to 4 and 4 to 8 MHz
+  gives the loop's noise shaping. The model runs the same two records, noiseless, from the same
+  corner's block runs.
+- `make spectrum`: 64 settling and 4096 recorded cycles, one coherent record, read by its
+  spectrum (SNDR, SFDR, HD2 to HD5), beside the model with and without its noise.
+
+Both use KLU with ngspice's default charge tolerance and a 4 ns ceiling: the sign-off transients'
+1 pC tolerance over-reads the charge of each DAC edge (doc/notes/sim-dac-edge-steps.md). int1 is
+extracted, every other cell is from its schematic.
+
+## make harmonics-corners, 2026-12-21
+
+Run with benches/harmonics.py as committed with this file, before the harmonic gap was limited to
+the band: `signoff sim signoff/moodsm.toml harmonics --corner tt,ss,ff -j 3` on 8 cores, with
+three other ngspice runs on the machine for its first 40 minutes. It took 1 h 13 min and 22,537 s
+of CPU in all (GNU time).
+
+| Figure | tt transistors | tt model | ss transistors | ss model | ff transistors | ff model |
+|---|---|---|---|---|---|---|
+| HD2 (dBc) | -105.7 | -101.7 | -99.8 | -95.0 | -101.5 | -108.5 |
+| HD3 (dBc) | -98.7 | -95.5 | -92.8 | -90.5 | -97.5 | -118.9 |
+| HD4 (dBc) | -93.1 | -97.1 | -100.5 | -110.8 | -98.0 | -103.1 |
+| HD5 (dBc), 137 kHz, out of band | -87.4 | -99.8 | -96.3 | -81.8 | -88.9 | -97.3 |
+| SNDR of the fit, to 150 kHz (dB) | 80.2 | 81.5 | 79.2 | 75.7 | 83.3 | 87.2 |
+| Noise 1 to 4 MHz (dB) | 1.8 | 2.3 | -0.0 | -0.6 | 6.4 | 3.6 |
+| Noise 4 to 8 MHz (dB) | 7.1 | 7.6 | 7.0 | 7.4 | 7.8 | 10.5 |
+| Largest in-band harmonic gap (dBc) | -101.9 | | -102.4 | | -98.2 | |
+| Noise-shaping gap (dB) | 0.57 | | 0.56 | | 2.82 | |
+| CPU of the two transistor runs (s) | 7,461 | | 7,747 | | 6,850 | |
+| CPU of the block runs (s) | 167 | | 181 | | 135 | |
+
+The edge charge that the block runs measured on each DAC unit, and the model used, was -0.017 aC
+(DAC1) and -0.79 aC (DAC2) at tt, -5.9 and -4.7 aC at ss, and 6.2 and 3.1 aC at ff.
+
+The run printed the harmonic gap over HD2 to HD5 (-89.8, -83.7 and -93.1 dBc). HD5 of 27.34 kHz
+lies outside the 125 kHz band and, at ss, is where the model and the transistors part most; the
+bench now compares the in-band harmonics only, and the gaps in the table were computed afterwards
+from the same run's recorded transistor and model codes with moodsm/harmonics.py as committed.
+
+What the table says:
+
+- HD2 and HD3 on the transistors are at or below -92.8 dBc at every corner (ss worst), against
+  -72 and -69 dBc before the DAC switch was mended (doc/notes/hunt-dac-edge-charge.md). The
+  harmonics row's -85 dBc holds with 7.8 dB to spare.
+- The model's in-band harmonics follow the transistors' within -98 dBc. At ss the model has odd
+  harmonics that the transistors lack (a 4096-cycle noiseless model spectrum at the same
+  parameters reads HD3 -88.1 and HD5 -82.4 dBc), so it is pessimistic there; the cause is not
+  found (signoff/pending, model-odd-harmonics-ss).
+- The model's noise shaping follows the transistors' within 0.6 dB at tt and ss, but at ff it
+  parts by 2.8 dB, against the model_noise_shaping row's 2 dB: the transistors put 2.8 dB more
+  noise at 1 to 4 MHz and 2.6 dB less at 4 to 8 MHz. Single changes of the model's parameters at
+  ff (DAC delay to 1.5 and 2 ns, Rz by 0.9 and 0.8, either GBW halved, a2 by a quarter, C2 or R2
+  up 10 %) each move one band or move both the same way, and none gives that shape. The cause is
+  not found (signoff/pending, model-noise-shaping-ff).
+- The fit's SNDR counts noise up to 150 kHz and reads 7 to 10 dB under a spectrum's in-band
+  figure (the model's noiseless 4096-cycle spectra at the same parameters give 91.5, 85.1 and
+  94.2 dB where the fit gives 81.5, 75.7 and 87.2). It compares records of one length only; no
+  transistor SNDR of the mended circuit is measured yet (make spectrum, below).
+
+## make spectrum, 2026-12-21
+
+Started at tt, ss and ff on commit c022092 and stopped after about 2,500 s of CPU a corner, when
+the harmonics bench had shown the cost: about 5.8 s of CPU a cycle, so about 24,000 s a corner
+for 4,160 cycles. No figure was produced. The transistor SNDR and SFDR from a coherent spectrum
+of the mended circuit stay open (signoff/pending, make-spectrum).
+
+The spectrum before the mend, with the sign-off transients' solver settings, is S15 in
+doc/design_review.rst.
