@@ -79,20 +79,21 @@ doc/img/int1_layout.png: build/gds/int1.gds tools/plot_layout.py
 # SWEEPS
 # longer than CI; results are recorded in doc/
 
-# The harmonics bench at tt, ss and ff, two ngspice runs a corner (doc/harmonics.md; CI runs ss).
-# harmonics-case then writes the tt run's model parameters and transistor codes into
-# tests/cases/harmonics_tt.json, which tests/test_model_agreement.py holds the model to.
+# The harmonics bench at tt, ss and ff, two ngspice runs a corner (doc/harmonics.md). harmonics-case
+# then writes each corner's model parameters, transistor codes and circuit digest into
+# tests/cases/harmonics_CORNER.json, which tests/test_model_agreement.py holds the model to and
+# which CI checks against the circuit it signs off (tools/harmonics_cases.py).
 HARMONICS_DIR ?= build/harmonics-run
 
 .PHONY: harmonics-corners harmonics-case
 harmonics-corners: netlist logic model layout
 	@mkdir -p $(dir $(HARMONICS_DIR))
-	signoff sim signoff/moodsm.toml harmonics --corner tt,ss,ff -j 3 --out $(HARMONICS_DIR) \
+	signoff sim sweeps/harmonics.toml harmonics --corner tt,ss,ff -j 3 --out $(HARMONICS_DIR) \
 	  > $(HARMONICS_DIR).log 2>&1; status=$$?; \
 	  $(PYTHON) tools/spectrum_table.py $(HARMONICS_DIR) --bench harmonics; exit $$status
 
 harmonics-case:
-	$(PYTHON) tools/record_harmonics_case.py $(HARMONICS_DIR)/spec/harmonics/tt
+	$(PYTHON) tools/record_harmonics_case.py $(HARMONICS_DIR)
 
 # Long transistor spectra at tt, ss and ff beside the model (doc/harmonics.md). The sweep goes on
 # past a failed corner, and the table shows it.
@@ -101,7 +102,7 @@ SPECTRUM_DIR ?= build/spectrum
 .PHONY: spectrum
 spectrum: netlist logic model layout
 	@mkdir -p $(dir $(SPECTRUM_DIR))
-	signoff sim sweeps/spectrum.toml spectrum --corner tt,ss,ff -j 3 --out $(SPECTRUM_DIR) \
+	signoff sim sweeps/harmonics.toml spectrum --corner tt,ss,ff -j 3 --out $(SPECTRUM_DIR) \
 	  > $(SPECTRUM_DIR).log 2>&1; status=$$?; \
 	  $(PYTHON) tools/spectrum_table.py $(SPECTRUM_DIR); exit $$status
 
@@ -145,8 +146,8 @@ signoff: netlist logic model layout
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
 	done
-	@echo "== harmonics of the transistor sine beside the model's (harmonics bench)"
-	$(PYTHON) tools/spectrum_table.py build/signoff/moodsm --bench harmonics
+	@echo "== harmonics: the recorded transistor runs of make harmonics-corners beside the model's"
+	$(PYTHON) tools/harmonics_cases.py build/signoff/moodsm/spec/sine/tt/cells.spice
 
 clean:
 	rm -rf build

@@ -1,31 +1,41 @@
-import json
+import pytest
 
-from moodsm import blocks, harmonics, measure, model
+from moodsm import agreement
 
-# A harmonics bench run at tt: the model's parameters from its block runs and the transistors'
-# codes of both halves, the tone plain and inverted (tools/record_harmonics_case.py). This runs
-# the model binary that `make model` builds.
-CASE = model.ROOT / "tests/cases/harmonics_tt.json"
-NTF_GAP_DB = 2.0             # as the model_noise_shaping row
-HARMONIC_GAP_DBC = -85.0     # as the model_harmonics row
-HALF_RECORD = 576            # as benches/harmonics.py
+# The model held to the recorded runs of `make harmonics-corners` (tests/cases/harmonics_*.json,
+# tools/record_harmonics_case.py). This runs the model binary that `make model` builds. Whether
+# the runs are of the circuit that CI signs off is checked after signoff run, by
+# tools/harmonics_cases.py.
+
+# Listed on signoff/pending (model-noise-shaping-ff): at ff the model's shaped noise parts from the
+# transistors' by 2.82 dB.
+NOISE_MISSES = {"ff"}
 
 
-def test_model_follows_the_recorded_transistor_run(tmp_path):
-    case = json.loads(CASE.read_text())
-    params = case["params"]
-    frequency, fclk = float(params["u_freq"]), float(params["fclk"])
-    measured, modelled = [], []
-    for half in case["halves"]:
-        start = 0.0 if half["sign"] > 0 else fclk / frequency / 2
-        record, _ = model.run({**params, "u_amp": half["sign"] * float(params["u_amp"])}, tmp_path, half["name"])
-        codes = record.codes[model.RESET_CYCLES + case["settle"]:]
-        assert len(codes) == len(half["codes"]) == HALF_RECORD
-        measured.append(harmonics.Segment(measure.code_to_fs(half["codes"]), start))
-        modelled.append(harmonics.Segment(measure.code_to_fs(codes), start))
+@pytest.fixture(scope="module")
+def comparisons(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("agreement")
+    return {corner: agreement.compare(agreement.load(agreement.case_path(corner)), folder)
+            for corner in agreement.CORNERS}
 
-    result = harmonics.compare(measured, modelled, frequency, fclk, blocks.BAND)
-    assert result.ntf_gap_db <= NTF_GAP_DB, (
-        f"the model's noise shaping parts from the recorded transistor run by {result.ntf_gap_db:.2f} dB")
-    assert result.harmonic_gap_dbc <= HARMONIC_GAP_DBC, (
-        f"the model's harmonics part from the recorded transistor run by {result.harmonic_gap_dbc:.2f} dBc")
+
+@pytest.mark.parametrize("corner", agreement.CORNERS)
+def test_transistor_harmonics_are_under_the_limit(comparisons, corner):
+    hd2, hd3 = comparisons[corner].fits[0].dbc[:2]
+    assert max(hd2, hd3) <= agreement.HARMONIC_DBC
+
+
+@pytest.mark.parametrize("corner", agreement.CORNERS)
+def test_model_harmonics_follow_the_recorded_transistor_run(comparisons, corner):
+    gap = comparisons[corner].harmonic_gap_dbc
+    assert gap <= agreement.HARMONIC_GAP_DBC, (
+        f"the model's harmonics part from the recorded transistor run by {gap:.2f} dBc at {corner}")
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason="listed on signoff/pending"))
+    if corner in NOISE_MISSES else corner for corner in agreement.CORNERS])
+def test_model_noise_shaping_follows_the_recorded_transistor_run(comparisons, corner):
+    gap = comparisons[corner].ntf_gap_db
+    assert gap <= agreement.NTF_GAP_DB, (
+        f"the model's noise shaping parts from the recorded transistor run by {gap:.2f} dB at {corner}")

@@ -80,7 +80,12 @@ has every row at every corner, the model's parameters and the plots.
 runs each block's shortest bench at ten crossed corners (doc/crossed_corners.md), `make
 model-sweep` runs the model over the coefficient scaling, RC, threshold errors and DAC delay
 (doc/model_sweep.md), and `make cpu-compare` times the 160-cycle dc run against the first
-landing's (CPU time, below). `make layout-plot` draws doc/img/int1_layout.png from the built GDS.
+landing's (CPU time, below). `make harmonics-corners` runs the harmonics bench at tt, ss and ff
+(about 22,500 s of CPU, doc/harmonics.md), and `make harmonics-case` then writes its tt run into
+tests/cases/harmonics_tt.json, which tests/test_model_agreement.py holds the model to. `make
+spectrum` runs 4096 transistor cycles at each corner beside the model (about 24,000 s of CPU a
+corner; not yet run to the end). `make layout-plot` draws doc/img/int1_layout.png from the built
+GDS.
 
 ## Sign-off
 
@@ -122,13 +127,13 @@ The picture is drawn by tools/plot_layout.py from build/gds/int1.gds (`make layo
 | model/ | the real-number loop model, its harness, a runner and the nominal sweeps |
 | logic/ | the Verilator testbench with its reference model, and the Icarus reset test |
 | flow/ | configuration, constraints and script of the stock OpenROAD flow |
-| benches/ | ngspice decks, the dc, sine, kick, model, logic and flow command benches, and the block decks of the crossed corners |
-| moodsm/ | measurement code (means, sine fit, offset and gain, decisions, spectra), the model's block runs and runner, with tests in tests/ |
+| benches/ | ngspice decks, the dc, sine, kick, model, harmonics, logic and flow command benches, and the block decks of the crossed corners |
+| moodsm/ | measurement code (means, sine fit, offset and gain, decisions, spectra, the harmonic fit), the model's block runs and runner, with tests in tests/ |
 | signoff/ | the two configurations (moodsm, int1), their copies of the locked limits, and the pending list |
-| sweeps/ | crossed.toml, the crossed corners, outside CI |
+| sweeps/ | crossed.toml, the crossed corners, and spectrum.toml, the long transistor spectra, outside CI |
 | tests/ | unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | tools/ | the scripts that draw the plots, build the crossed-corner and datasheet tables and time the dc run |
-| doc/ | datasheet, design review table, crossed corners and design notes |
+| doc/ | datasheet, design review table, crossed corners, harmonics on transistors and design notes |
 
 ## CPU time
 

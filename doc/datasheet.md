@@ -6,8 +6,14 @@ series with the second integrating capacitor to cancel that delay. The first DAC
 data-weighted averaging and the second is in fixed thermometer order. The first integrator (int1,
 with op-amp 1, Rin, the 14 DAC1 units and C1) is drawn in Magic, and every transistor figure below
 is simulated with its extracted netlist. Every other cell is simulated from its schematic with
-junction areas and estimated wire loads. SNDR and SFDR come from a real-number model of the loop
-whose parameters are simulated from the same cells at each corner.
+junction areas and estimated wire loads. The SNDR and SFDR rows (sndr, sfdr and their stretch
+rows) are figures of a real-number model of the loop whose parameters, the edge charge of each DAC
+unit among them, are simulated from the same cells at each corner. The transistors' own
+harmonics come from the harmonics bench, a whole-modulator sine of 1,152 recorded cycles on
+transistors read by a fit, run at tt, ss and ff by `make harmonics-corners` (doc/harmonics.md).
+CI does not rerun it; it holds the model to those recorded runs and checks that they are of the
+circuit it signs off. No SNDR or SFDR of this circuit from a coherent transistor spectrum
+exists yet (signoff/pending, make-spectrum).
 
 All figures come from one run of `.ci/run` on a clean clone of commit f814e3b on 2026-12-21, in
 which `signoff run signoff/moodsm.toml` and `signoff run signoff/int1.toml` both ended SIGNOFF
@@ -141,8 +147,13 @@ R2, each DAC unit's resistor and switch, and both op-amps' offsets. An AC run at
 gives each op-amp's gain in place (x/vg), C1, C2 and Rz. A .noise run gives the input noise, and a
 ramp into saturation each way gives each integrator's swing (where the ramp has slowed by 1 %).
 The quantizer deck bisects each comparator's threshold on the real ladder with its clock
-generator, and times clk to ckl and sel to a DAC switch's outputs. The dc bench and the model
-bench make their own block runs with the same code.
+generator and times clk to ckl. The DAC deck toggles all seven DAC1 units and one DAC2 unit every
+period, each on its own switch into a virtual ground at the references' midpoint, and reads the
+delay from sel to a switch's outputs and the charge that each edge of each unit adds beyond its
+static current (a 20 ps step ceiling). The model adds that charge to the integrator's capacitor at
+every edge of that unit, whichever way it goes, which is how the switch cell's remaining
+asymmetry turns into the even harmonics of the transistors (doc/notes/hunt-dac-edge-charge.md).
+The dc, model and harmonics benches make their own block runs with the same code.
 
 | Parameter from block runs | tt | ss | ff |
 |---|---|---|---|
@@ -307,7 +318,7 @@ the stretch row sfdr_over_thermometer. Each row gives its figure and the run tha
 | bias | Constant-gm reference with start-up, two 10 uA sinks |
 | int1 | opamp1, Rin = 36 kOhm, 14 DAC1 units of 252 kOhm, C1 = 7.6 pF |
 | int2 | opamp2, R2 = 17.2 kOhm, 14 DAC2 units of 355 kOhm, C2 = 4.0 pF in series with Rz = 11.1 kOhm |
-| dacsw | Switches of one DAC unit (lvt PMOS to vrefp in a vrefp well, NMOS to vrefn) with skewed drivers |
+| dacsw | Switches of one DAC unit (lvt PMOS to vrefp in a vrefp well, NMOS to vrefn) with skewed break-before-make drivers; the select inverters are sized so that both edges of op - on carry the same charge (doc/notes/hunt-dac-edge-charge.md) |
 | ladder | 28 res_high_po units from vrefp to vrefn, taps t0 to t6 with MIM decoupling, t3 is vcm |
 | comparator | PMOS-input StrongARM with a signal and a reference pair, skewed output inverters, and an SR latch |
 | clkgen | Clock buffers for the comparators (ckc) and the logic (ckl) |
