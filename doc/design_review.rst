@@ -39,8 +39,8 @@ signoff/pending. The last column names the test or run of this project that cove
      - Vq = 0.25 V (taps at VCM +- n/28 V), swing budgeted as the peak between samples.
      - sine prints int1_peak_v and int2_peak_v. The model clips each integrator at its op-amp's
        swing, measured in the model's block runs as the output where a ramp into saturation has
-       slowed by 1 % (int2 0.64 V differential at tt, 0.45 V at ff). The model bench prints
-       x2_peak_v and swing2_v; sndr at ff is 86.2 dB.
+       slowed by 1 % (int2 0.66 V differential at tt, 0.48 V at ff, .ci/run on d57f248). The
+       model bench prints x2_peak_v and swing2_v; sndr at ff is 86.4 dB.
    * - R4
      - The noise and stability decks have no DC operating point: C1 and C2 block DC and a 7-unit
        DAC has no zero code, so op-amp 1 rails.
@@ -63,8 +63,8 @@ signoff/pending. The last column names the test or run of this project that cove
        under the 87 dB budget.
      - Costs margin
      - d = 1.10, still stable at RC = 0.70.
-     - Model sndr at ss (83.94 dB with noise). ``make model-sweep`` runs the model over d and
-       RC from nominal parameters (doc/model_sweep.md): with the op-amps' gain-bandwidth held at
+     - Model sndr at ss (82.87 dB with noise, .ci/run on d57f248). ``make model-sweep`` runs
+       the model over d and RC from nominal parameters (doc/model_sweep.md): with the op-amps' gain-bandwidth held at
        40 and 60 MHz, SQNR is 86.3 dB at RC 1.22, under the 87 dB budget.
    * - R7
      - The DC error terms added to 0.8 % FS, not the 0.5 % budgeted (1 mV sigma of offset with a
@@ -78,9 +78,10 @@ signoff/pending. The last column names the test or run of this project that cove
      - Stretch only
      - The thermometer comparison may use a longer record.
      - Model sfdr_gain_db over ten mismatch samples, from 262144-point records of both orders:
-       4.20 to 17.30 dB, because thermometer order already reaches 82 to 94 dBc with the drawn
-       array and the quantizer's threshold errors set the rotated DAC's largest spur
-       (doc/notes/model-sfdr-gain-stretch.md); listed on signoff/pending.
+       -4.93 to 14.29 dB (.ci/run on d57f248), because thermometer order already reaches 81 to
+       93 dBc with the drawn array, and the units' mean edge charge (H2) and the quantizer's
+       threshold errors set the rotated DAC's largest spur (doc/notes/model-sfdr-gain-stretch.md);
+       listed on signoff/pending.
    * - R9
      - d_cosim makes ngspice tighten its time steps, so the 6-minute CPU budget of a 160-cycle
        whole-modulator run was unproven.
@@ -216,9 +217,9 @@ signoff/pending. The last column names the test or run of this project that cove
        error there is an offset of about 0.03 % FS. The kick bench is not reworked, and its
        scatter figures stay on signoff/pending (crossed-quantizer-scatter) marked as mostly the
        bench's.
-     - The harmonics bench (at ss in CI, at tt, ss and ff in ``make harmonics-corners``,
-       doc/harmonics.md), whose transistor harmonics follow the model's within -98 dBc; the
-       side-by-side runs in the note.
+     - The harmonics bench at tt, ss and ff (``make harmonics-corners``, doc/harmonics.md),
+       whose transistor harmonics follow the model's within -98 dBc in band; the side-by-side
+       runs in the note.
    * - S12
      - model_agreement compares DC means only. A model with Rz halved and both GBWs divided by
        three still agreed within 0.095 % FS while its SNDR fell by 6.5 dB.
@@ -227,11 +228,11 @@ signoff/pending. The last column names the test or run of this project that cove
        corner. model_harmonics holds the largest harmonic by which they differ to -85 dBc, and
        model_noise_shaping holds their shaped noise at 1 to 4 and 4 to 8 MHz within 2 dB, a
        figure that follows the loop's noise transfer function.
-     - model_harmonics and model_noise_shaping at ss in CI, and at tt and ff in ``make
-       harmonics-corners`` (doc/harmonics.md: 2.8 dB at ff, over the 2 dB, listed on
-       signoff/pending as model-noise-shaping-ff); the planted fault model_rz_halved (Rz halved in
-       the model) fails tests/test_model_agreement.py by 7.6 dB, which holds the model to a
-       recorded tt run of the bench (tests/cases/harmonics_tt.json).
+     - model_harmonics and model_noise_shaping in ``make harmonics-corners`` (doc/harmonics.md:
+       2.8 dB at ff, over the 2 dB, listed on signoff/pending as model-noise-shaping-ff). In CI,
+       tests/test_model_agreement.py holds the model to the recorded runs at tt, ss and ff with
+       the same limits, ff's noise shaping as a listed expected failure; the planted fault
+       model_rz_halved (Rz halved in the model) fails it by 7.6 dB at tt and 4.0 dB at ss.
    * - S15
      - A 4096-cycle transistor sine at -3 dBFS read SNDR 70.3 dB (HD2 -72 dBc) at tt, 67.5 dB
        (HD2 -69 dBc) at ss and 77.4 dB (HD4 -81 dBc) at ff; the model gave 81.6 to 88.7 dB. The
@@ -243,7 +244,9 @@ signoff/pending. The last column names the test or run of this project that cove
        -85 dBc: -98.7, -92.8 and -97.5 dBc at tt, ss and ff. No coherent transistor spectrum of
        the mended circuit exists yet: ``make spectrum`` needs about 24,000 s of CPU a corner and
        was stopped (signoff/pending, make-spectrum).
-     - harmonics at ss in CI; ``make harmonics-corners`` (doc/harmonics.md).
+     - ``make harmonics-corners`` (doc/harmonics.md); in CI, the recorded runs through
+       tests/test_model_agreement.py and tools/harmonics_cases.py, which fails when the circuit
+       differs from the one recorded.
    * - H1
      - dacsw drove its op output through three inverter stages from sel and its on output through
        two, so the two edges of op - on were not mirror images and every edge of a unit left
@@ -255,16 +258,17 @@ signoff/pending. The last column names the test or run of this project that cove
        skew cancels twice that of sel_n at every process skew: 2, 6 and 2 aC at tt, ss and ff
        (doc/notes/hunt-dac-edge-charge.md). The DAC block run measures each unit's charge and the
        model adds it at each edge (isi1_0 to isi1_6, isi2).
-     - harmonics at ss in CI, which prints each unit's charge from its block run (isi1_0_c to
-       isi1_6_c, isi2_c); tests/test_model.py checks that the model adds the charge of each unit.
+     - ``make harmonics-corners``, which prints each unit's charge from its block run (isi1_0_c
+       to isi1_6_c, isi2_c); the model bench's block runs measure it at every corner in CI;
+       tests/test_model.py checks that the model adds the charge of each unit.
    * - H2
      - With the kit's mismatch a single DAC1 unit's edge charge ranges from -107 to +98 aC. In
        the model with ten samples' charges at tt, HD2 reads -83.6 dBc in one sample.
-     - Misses the harmonics row's -85 dBc in one sample of ten; the sfdr and sndr limits hold
+     - Misses -85 dBc of HD2 in one sample of ten; the sfdr and sndr limits hold
      - Not mended; listed on signoff/pending (dacsw-mismatch-isi). Larger gate-driver pull-ups
        would cut the spread but upset the delay balance of H1.
-     - The table in doc/notes/hunt-dac-edge-charge.md (not in CI: the dc bench's mismatch
-       samples do not run the model).
+     - sfdr over the model bench's ten mismatch samples, each with its block runs' charges:
+       82.93 dBc at worst; the HD2 table in doc/notes/hunt-dac-edge-charge.md.
    * - H3
      - The DAC switches' sel comes from XSPICE bridges with equal rise and fall. A logic output
        whose edges differ by a few ps adds an edge charge of the H1 kind.
@@ -273,11 +277,13 @@ signoff/pending. The last column names the test or run of this project that cove
      - None yet.
    * - H4
      - The harmonics bench needs the default charge tolerance, which takes about 2.7 times the
-       time points of the sign-off settings: CPUPLACEHOLDER.
+       time points of the sign-off settings: the two halves took 7,461, 7,747 and 6,850 s of CPU
+       at tt, ss and ff (make harmonics-corners), where the whole of CI should take under 9,000 s.
      - CI time
      - The bench records 1,152 cycles as two half records side by side, the tone plain and
-       inverted, read together by one fit, so that its wall time is that of one 640-cycle run,
-       and CI runs it at ss alone, the corner with the largest harmonics; tt and ff run in
-       ``make harmonics-corners``. The CPU is not cut: three cheaper solver settings were tried and each was wrong by
-       several dB (doc/notes/sim-dac-edge-steps.md). Listed on signoff/pending (ci-cpu-budget).
+       inverted, read together by one fit, so that its wall time is that of one 640-cycle run.
+       Its CPU is not cut: three cheaper solver settings were tried and each was wrong by
+       several dB (doc/notes/sim-dac-edge-steps.md). So CI does not rerun it: it holds the model
+       to the recorded runs of ``make harmonics-corners``, pinned to the circuit by a digest.
+       Listed on signoff/pending (harmonics-in-ci).
      - .ci/run prints its CPU (GNU time); the README records it.

@@ -22,28 +22,29 @@ DACs switch half a period later. The resistor Rz in series with C2 cancels that 
 ## Results
 
 The table is spec/table.md of `signoff run signoff/moodsm.toml` in `.ci/run` on a clean clone of
-commit f814e3b (2026-12-21), with a column added for the view that each row is judged on. int1 is
+commit d57f248 (2026-12-21), with a column added for the view that each row is judged on. int1 is
 simulated from its extracted layout in every transistor run of that configuration, and every other
 cell from its schematic with junction areas and estimated wire loads. signoff's status says "on the
-schematic" for these mixed netlists.
+schematic" for these mixed netlists. The SNDR and SFDR rows are the model's; the transistors' own
+harmonics are below.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
-| Mean code error at +-0.5 FS, 128 cycles after 32 | at most 1 | 0.2232 | % FS | ff dcin=0.5 | transistors | met |
+| Mean code error at +-0.5 FS, 128 cycles after 32 | at most 1 | 0.2232 | % FS | tt dcin=0.5 | transistors | met |
 | Mean code error at +-0.5 FS with device mismatch | at most 1 | 0.2232 | % FS | tt dcin=-0.5 sample 1 | transistors | met |
-| Fitted amplitude error of a -3 dBFS 125 kHz sine | at most 1 | 0.0625 | % FS | tt | transistors | met |
-| Supply current at typical, references excluded | at most 1.5 | 0.7605 | mA | tt dcin=0.0 | transistors | met |
-| Mean code of model and transistors at three DC inputs | at most 0.5 | 0.0684 | % FS | tt dcin=0.0 | model against transistors | met |
+| Fitted amplitude error of a -3 dBFS 125 kHz sine | at most 1 | 0.1274 | % FS | tt | transistors | met |
+| Supply current at typical, references excluded | at most 1.5 | 0.7615 | mA | tt dcin=0.0 | transistors | met |
+| Mean code of model and transistors at three DC inputs | at most 0.5 | 0.0801 | % FS | tt dcin=0.5 | model against transistors | met |
 | Input-referred noise, 10 Hz to 125 kHz (.noise estimate) | at most 30 | 22.382 | uVrms | ff | transistors | met |
 | First op-amp phase margin with its integrator load | at least 55 | 68.931 | deg | ff | transistors | met |
 | First op-amp common-mode loop phase margin | at least 45 | 59.643 | deg | ff | transistors | met |
 | Second op-amp phase margin with its integrator load | at least 55 | 69.23 | deg | ss | transistors | met |
 | Second op-amp common-mode loop phase margin | at least 45 | 54.575 | deg | ff | transistors | met |
 | Bias generator settling after a supply ramp | at most 20 | 0.31 | us | ss ramp_us=1 | transistors | met |
-| SNDR at -3 dBFS, noise included | at least 78 | 83.94 | dB | ss | model | met |
-| In-band SFDR at -3 dBFS with the drawn DAC array's mismatch | at least 80 | 92.34 | dBc | tt sample 3 | model | met |
-| Stretch: SFDR gain of rotation over thermometer order, same errors | at least 20 | 4.2 | dB | tt sample 6 | model | missed (stretch, listed on signoff/pending) |
-| Stretch: SNDR at -3 dBFS at typical | at least 82 | 85.64 | dB | tt | model | met |
+| SNDR at -3 dBFS, noise included | at least 78 | 82.87 | dB | ss | model | met |
+| In-band SFDR at -3 dBFS with the drawn DAC array's mismatch | at least 80 | 82.93 | dBc | tt sample 2 | model | met |
+| Stretch: SFDR gain of rotation over fixed thermometer order, same errors | at least 20 | -4.93 | dB | tt sample 2 | model | missed (stretch, listed on signoff/pending) |
+| Stretch: SNDR at -3 dBFS at typical | at least 82 | 85.75 | dB | tt | model | met (stretch) |
 | Self-checking bench failures of the rotation logic | at most 0 | 0 | | | RTL, Verilator | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | | | RTL, Icarus | met |
 | Worst setup slack at slow and fast corners, 5 % derate | at least 0 | 0.1232 | ns | slow | routed, sky130hd | met |
@@ -51,12 +52,32 @@ schematic" for these mixed netlists.
 | Routing and antenna violations of the routed logic | at most 0 | 0 | | | routed, sky130hd | met |
 
 Both configurations ended SIGNOFF PASS in that run. signoff/int1.toml checks DRC, LVS and pm_int1
-on the extracted int1 alone (78,376 um2). The four planted faults of signoff/moodsm.toml were
+on the extracted int1 alone (78,376 um2). The five planted faults of signoff/moodsm.toml were
 caught: bias_kick_gate (bias_startup), miller_cap_bypass (pm_opamp1), dac2_unit_width (the model's
-sndr) and logic_pointer_wrap (logic_bench); the layout fault of signoff/int1.toml was caught by
-LVS. The stretch row sfdr_over_thermometer is printed as missed and gates nothing. It stays on
-signoff/pending with the other open items, each with its figure. The datasheet (doc/datasheet.md)
-has every row at every corner, the model's parameters and the plots.
+sndr), logic_pointer_wrap (logic_bench) and model_rz_halved (the model against the recorded
+transistor harmonics); the layout fault of signoff/int1.toml was caught by LVS. The stretch row
+sfdr_over_thermometer is printed as missed and gates nothing. It stays on signoff/pending with the
+other open items, each with its figure. The datasheet (doc/datasheet.md) has every row at every
+corner, the model's parameters and the plots.
+
+Since the DAC block run measures the charge that each DAC1 unit's edge adds with the unit's own
+mismatch, the sfdr row's worst sample fell from 92.34 to 82.93 dBc and the stretch row to
+-4.93 dB (doc/notes/hunt-dac-edge-charge.md), and sndr at ss from 83.94 to 82.87 dB.
+
+### Harmonics on transistors
+
+A whole-modulator sine on transistors, -3 dBFS at 27.34 kHz, read by a fit over two 576-cycle
+halves (`make harmonics-corners`, 2026-12-21, doc/harmonics.md). CI does not rerun it (about
+7,500 s of CPU a corner): it reruns the model on the recorded runs, holds both to the limits, and
+checks that the recorded runs are of the circuit it signs off (tools/harmonics_cases.py, which
+printed this in the same CI run).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| HD2, transistors / model (dBc) | -105.7 / -101.7 | -99.8 / -95.0 | -101.6 / -108.5 | transistors <= -85 |
+| HD3, transistors / model (dBc) | -98.7 / -95.5 | -92.8 / -90.5 | -97.5 / -118.9 | transistors <= -85 |
+| Largest in-band gap, model against transistors (dBc) | -101.9 | -102.4 | -98.2 | <= -85 |
+| Gap in shaped noise (dB) | 0.57 | 0.56 | 2.82 (listed on signoff/pending) | <= 2 |
 
 ## Views
 
@@ -81,8 +102,8 @@ runs each block's shortest bench at ten crossed corners (doc/crossed_corners.md)
 model-sweep` runs the model over the coefficient scaling, RC, threshold errors and DAC delay
 (doc/model_sweep.md), and `make cpu-compare` times the 160-cycle dc run against the first
 landing's (CPU time, below). `make harmonics-corners` runs the harmonics bench at tt, ss and ff
-(about 22,500 s of CPU, doc/harmonics.md), and `make harmonics-case` then writes its tt run into
-tests/cases/harmonics_tt.json, which tests/test_model_agreement.py holds the model to. `make
+(about 22,500 s of CPU, doc/harmonics.md), and `make harmonics-case` then writes each corner's
+run into tests/cases/, which CI holds the model to. `make
 spectrum` runs 4096 transistor cycles at each corner beside the model (about 24,000 s of CPU a
 corner; not yet run to the end). `make layout-plot` draws doc/img/int1_layout.png from the built
 GDS.
@@ -130,7 +151,7 @@ The picture is drawn by tools/plot_layout.py from build/gds/int1.gds (`make layo
 | benches/ | ngspice decks, the dc, sine, kick, model, harmonics, logic and flow command benches, and the block decks of the crossed corners |
 | moodsm/ | measurement code (means, sine fit, offset and gain, decisions, spectra, the harmonic fit), the model's block runs and runner, with tests in tests/ |
 | signoff/ | the two configurations (moodsm, int1), their copies of the locked limits, and the pending list |
-| sweeps/ | crossed.toml, the crossed corners, and spectrum.toml, the long transistor spectra, outside CI |
+| sweeps/ | crossed.toml, the crossed corners, and harmonics.toml, the transistor sines too long for CI |
 | tests/ | unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | tools/ | the scripts that draw the plots, build the crossed-corner and datasheet tables and time the dc run |
 | doc/ | datasheet, design review table, crossed corners, harmonics on transistors and design notes |
@@ -152,10 +173,11 @@ extracted int1 takes 0.470 of the first landing's. A run of the same script unde
 runs on the machine) gave 0.296 and 0.513. The idd of this design differs because the design
 changed (the drawn int1, the comparator, the DAC switch), not the solver.
 
-The whole of `.ci/run` took 1,059 s on a clean clone of f814e3b with 8 cores (2026-12-21). In that
-run the 15 dc transistor runs took 157 to 202 s of CPU each (cpu_s), the 13 model runs' block
-decks 74 to 113 s each (blocks_cpu_s) and their model runs 6 to 8 s, and the flow 180 s (136 s
-wall). The dc bench's own block runs are not timed apart, and the run's total CPU was not
-measured. Taking the dc bench's block runs as long as the model bench's, this change adds about
-2,400 s to the 4,152 s of the previous landing's CI, about 6,500 s in all, so a 2-core machine
-would need about an hour.
+The whole of `.ci/run` on a clean clone of d57f248 with 8 cores (2026-12-21) took 1,908 s and
+10,830 s of CPU (GNU time, as .ci/run prints it: 10,715 s user, 115 s system), against an aim of
+9,000 s (signoff/pending, ci-cpu-budget). In that run the 15 dc transistor runs took 274 to 396 s
+of CPU each (4,836 s in all, cpu_s), the 13 model runs' block decks 2,146 s (blocks_cpu_s) and
+their model runs 105 s; signoff's spec stage took 1,346 s and its faults 473 s of wall time. The
+dc bench's own block runs are not timed apart. The harmonics bench's transistor sine would add
+about 22,500 s for tt, ss and ff (doc/harmonics.md), so CI holds the model to its recorded runs
+instead of rerunning it (signoff/pending, harmonics-in-ci).

@@ -15,7 +15,7 @@ CI does not rerun it; it holds the model to those recorded runs and checks that 
 circuit it signs off. No SNDR or SFDR of this circuit from a coherent transistor spectrum
 exists yet (signoff/pending, make-spectrum).
 
-All figures come from one run of `.ci/run` on a clean clone of commit f814e3b on 2026-12-21, in
+All figures come from one run of `.ci/run` on a clean clone of commit d57f248 on 2026-12-21, in
 which `signoff run signoff/moodsm.toml` and `signoff run signoff/int1.toml` both ended SIGNOFF
 PASS, except where a row or paragraph names another run. The run folders named below lie under
 build/signoff/moodsm/spec/ of that clone.
@@ -58,21 +58,21 @@ The logic and flow rows run once, without a process corner, and stand under tt.
 
 | Row | Limit | tt | ss | ff | Mismatch samples (worst of) | View |
 |---|---|---|---|---|---|---|
-| dc_error | <= 1 % FS | 0 | 0 | 0.2232 |  | transistors, int1 extracted |
+| dc_error | <= 1 % FS | 0.2232 | 0 | 0.2232 |  | transistors, int1 extracted |
 | dc_error_mismatch | <= 1 % FS |  |  |  | 0.2232 (6) | transistors, int1 extracted |
-| sine_tt | <= 1 % FS | 0.0625 |  |  |  | transistors, int1 extracted |
-| supply_current | <= 1.5 mA | 0.7605 |  |  |  | transistors, int1 extracted |
-| model_agreement | <= 0.5 % FS | 0.0684 | 0.0595 | 0.0514 |  | model against transistors |
+| sine_tt | <= 1 % FS | 0.1274 |  |  |  | transistors, int1 extracted |
+| supply_current | <= 1.5 mA | 0.7615 |  |  |  | transistors, int1 extracted |
+| model_agreement | <= 0.5 % FS | 0.0801 | 0.0612 | 0.0191 |  | model against transistors |
 | noise | <= 30 uVrms | 21.54 | 19.85 | 22.38 |  | transistors, int1 extracted |
-| pm_opamp1 | >= 55 deg | 74.14 | 78.41 | 68.93 |  | transistors, int1 extracted |
-| cm_pm_opamp1 | >= 45 deg | 62.51 | 65.63 | 59.64 |  | transistors, int1 extracted |
+| pm_opamp1 | >= 55 deg | 74.15 | 78.41 | 68.93 |  | transistors, int1 extracted |
+| cm_pm_opamp1 | >= 45 deg | 62.52 | 65.63 | 59.64 |  | transistors, int1 extracted |
 | pm_opamp2 | >= 55 deg | 69.54 | 69.23 | 69.88 |  | transistors, int1 extracted |
 | cm_pm_opamp2 | >= 45 deg | 61.13 | 68.48 | 54.57 |  | transistors, int1 extracted |
 | bias_startup | <= 20 us | 0.1675 | 0.31 | 0.05515 |  | transistors, int1 extracted |
-| sndr | >= 78 dB | 85.64 | 83.94 | 86.24 |  | model, from block runs |
-| sfdr | >= 80 dBc |  |  |  | 92.34 (10) | model, from block runs |
-| sfdr_over_thermometer (stretch) | >= 20 dB |  |  |  | 4.2 (10) | model, from block runs |
-| sndr_tt (stretch) | >= 82 dB | 85.64 |  |  |  | model, from block runs |
+| sndr | >= 78 dB | 85.75 | 82.87 | 86.44 |  | model, from block runs |
+| sfdr | >= 80 dBc |  |  |  | 82.93 (10) | model, from block runs |
+| sfdr_over_thermometer (stretch) | >= 20 dB |  |  |  | -4.93 (10) | model, from block runs |
+| sndr_tt (stretch) | >= 82 dB | 85.75 |  |  |  | model, from block runs |
 | logic_bench | <= 0 | 0 |  |  |  | RTL |
 | logic_reset | <= 0 | 0 |  |  |  | RTL |
 | flow_setup_slack | >= 0 ns | 0.1232 |  |  |  | routed, sky130hd |
@@ -86,30 +86,30 @@ signoff/pending with its analysis (doc/notes/model-sfdr-gain-stretch.md).
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Code error at +0.5 FS, plain 128-cycle mean (% FS) | 0.00 | 0.00 | 0.22 | dc |
+| Code error at +0.5 FS, plain 128-cycle mean (% FS) | 0.22 | 0.00 | 0.22 | dc |
 | Code error at -0.5 FS (% FS) | 0.00 | 0.00 | 0.00 | dc |
-| Charge-balanced mean at +0.5 FS | 0.49996 | 0.49989 | 0.49991 | dc |
-| Charge-balanced mean at -0.5 FS | -0.50045 | -0.49993 | -0.50052 | dc |
-| Model's charge-balanced mean at +0.5 FS | 0.50044 | 0.50028 | 0.50043 | dc |
-| Model's charge-balanced mean at -0.5 FS | -0.50046 | -0.50028 | -0.50031 | dc |
-| Model against transistors, worst of three inputs (% FS) | 0.068 | 0.060 | 0.051 | dc |
+| Charge-balanced mean at +0.5 FS | 0.49964 | 0.50019 | 0.50025 | dc |
+| Charge-balanced mean at -0.5 FS | -0.49973 | -0.49968 | -0.50027 | dc |
+| Model's charge-balanced mean at +0.5 FS | 0.50045 | 0.50026 | 0.50044 | dc |
+| Model's charge-balanced mean at -0.5 FS | -0.50046 | -0.50030 | -0.50029 | dc |
+| Model against transistors, worst of three inputs (% FS) | 0.080 | 0.061 | 0.019 | dc |
 | Worst code error of 3 mismatch samples at +-0.5 FS (% FS) | 0.22 | | | dc |
 | Op-amp 1 input offset, nominal / mismatch samples 1, 2, 3 (mV) | -0.009 / -1.49, -0.14, -0.09 | -0.006 | -0.022 | dc |
 | DAC1 gain error, nominal / mismatch samples 1, 2, 3 (%) | -0.058 / -0.043, 0.056, -0.016 | -0.057 | -0.065 | dc |
-| Fitted amplitude error, -3 dBFS at fclk/128 (% FS) | 0.0625 | | | sine |
-| Supply current at dcin = 0, references excluded (mA) | 0.761 | 0.505 | 1.171 | dc |
-| int1 gain per period k1, fitted in the run, dcin = 0 | 0.215 | 0.174 | 0.271 | dc |
+| Fitted amplitude error, -3 dBFS at fclk/128 (% FS) | 0.127 | | | sine |
+| Supply current at dcin = 0, references excluded (mA) | 0.762 | 0.506 | 1.170 | dc |
+| int1 gain per period k1, fitted in the run, dcin = 0 | 0.188 | 0.174 | 0.271 | dc |
 | DAC switch on-resistance, worst side (ohm) | 162 | 191 | 151 | dc |
 | Ron over Ru1 (%) | 0.064 | 0.076 | 0.060 | dc |
 
 A 128-cycle plain mean moves in steps of 0.22 % FS, so the dc figures are whole steps. The
 charge-balanced mean corrects the plain mean by int1's output change over the window and by the
-half-period DAC term, and lies within 0.09 % FS of the input at every corner. The dc bench finds
+half-period DAC term, and lies within 0.07 % FS of the input at every corner. The dc bench finds
 op-amp 1's offset and DAC1's gain apart, from an operating point with a servo on int1's input
 (R7), so that a missed dc_error_mismatch can be traced to one or the other.
 
-The sine run shows int1 at 0.145 V and int2 at 0.192 V differential peak a side. With common mode
-included, int2 reaches 0.344 V from vcm (int2_peak_v), which is the common-mode kick at each
+The sine run shows int1 at 0.144 V and int2 at 0.186 V differential peak a side. With common mode
+included, int2 reaches 0.338 V from vcm (int2_peak_v), which is the common-mode kick at each
 comparator reset (doc/notes/int2-reset-kick.md). The crossed-corner sweep shows that this kick
 moves no decision further than the quantizer does without it (doc/crossed_corners.md).
 
@@ -119,13 +119,42 @@ three inputs of each corner.
 
 ![DC transfer, transistors and model](img/dc_transfer.png)
 
-The dc bench also prints model_gap_pct in the six mismatch runs at tt, where it reads 0.008 to
-0.078 % FS. model_agreement is judged at the corners.
+model_agreement is judged at the corners. The dc bench's six mismatch runs at tt do not run the
+model: no row reads a model figure there, and the model's own mismatch samples run in the model
+bench.
 
 ![Sine run at tt](img/sine_tt.png)
 
 The sine plot is drawn by tools/plot_sine.py from sine/tt, and the DC plot by
 tools/plot_datasheet.py from dc/, both of this run.
+
+## Harmonics on transistors
+
+A whole-modulator sine on transistors (int1 extracted), -3 dBFS at 27.34 kHz, two runs of 64
+settling and 576 recorded cycles, the second with the tone inverted, read by one fit after a
+150 kHz low-pass; beside it the model, noiseless, on the same corner's block runs and stimulus.
+From `make harmonics-corners` on 2026-12-21 (doc/harmonics.md), the run that CI holds the model
+to (tests/cases/harmonics_*.json).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| HD2, transistors / model (dBc) | -105.7 / -101.7 | -99.8 / -95.0 | -101.5 / -108.5 | transistors <= -85 |
+| HD3, transistors / model (dBc) | -98.7 / -95.5 | -92.8 / -90.5 | -97.5 / -118.9 | transistors <= -85 |
+| HD4, transistors / model (dBc) | -93.1 / -97.1 | -100.5 / -110.8 | -98.0 / -103.1 | |
+| Largest in-band gap, model against transistors (dBc) | -101.9 | -102.4 | -98.2 | <= -85 |
+| Gap in shaped noise, 1 to 4 and 4 to 8 MHz (dB) | 0.57 | 0.56 | 2.82 | <= 2 |
+
+The gap in shaped noise at ff is over its limit and listed on signoff/pending
+(model-noise-shaping-ff); at ss the model has odd harmonics that the transistors lack, so it is
+pessimistic there (model-odd-harmonics-ss). These figures bound the harmonics; the fit does not
+give an in-band SNDR, and no coherent transistor spectrum of the circuit has been run to the end
+(make-spectrum). The SNDR and SFDR figures of this datasheet are the model's.
+
+With the kit's mismatch each DAC unit's switch skews on its own: the charge of one DAC1 unit's
+edge ranges from -107 to +98 aC over ten samples at tt, against 2 aC without mismatch, and the
+model with each sample's charges gives HD2 of -83.6 dBc in one sample and -87.2 to -97.3 dBc in the
+others, with SFDR 83.6 dBc and SNDR 82.5 dB at worst (doc/notes/hunt-dac-edge-charge.md;
+signoff/pending, dacsw-mismatch-isi).
 
 ## Model
 
@@ -162,41 +191,49 @@ The dc, model and harmonics benches make their own block runs with the same code
 | Op-amp 1 DC gain (V/V) | 3.478e+04 | 5.099e+04 | 1.248e+04 |
 | Op-amp 1 GBW with its load (MHz) | 45.15 | 37.2 | 55.1 |
 | Op-amp 1 offset (uV) | -1.666 | -1.183 | -4.109 |
-| int1 swing, differential (V) | 0.7122 | 0.8495 | 0.5547 |
+| int1 swing, differential (V) | 0.7253 | 0.8512 | 0.5654 |
 | R2 a side (kOhm) | 17.2 | 18.88 | 15.27 |
 | C2 a side (pF) | 3.998 | 4.494 | 3.528 |
 | Rz a side (kOhm) | 11.08 | 12.16 | 9.826 |
 | Op-amp 2 DC gain (V/V) | 2.741e+04 | 4.683e+04 | 7856 |
 | Op-amp 2 GBW with its load (MHz) | 70.16 | 59.82 | 80.35 |
-| int2 swing, differential (V) | 0.6442 | 0.8013 | 0.4457 |
-| DAC delay after the falling edge (ns) | 1.343 | 2.053 | 1.022 |
+| int2 swing, differential (V) | 0.6552 | 0.8396 | 0.4816 |
+| DAC delay after the falling edge (ns) | 1.376 | 2.096 | 1.046 |
 | Input noise to 125 kHz (uVrms) | 21.76 | 20.06 | 22.59 |
+| Charge of a DAC2 unit's edge (aC) | -0.7858 | -4.707 | 3.085 |
 | DAC1 units a side (kOhm) | 252.15 to 252.15 | 276.77 to 276.77 | 223.86 to 223.86 |
 | DAC2 units a side (kOhm) | 355.16 to 355.16 | 386.64 to 386.64 | 317.94 to 317.94 |
+| Charge of a DAC1 unit's edge (aC) | -0.01714 to -0.01714 | -5.8693 to -5.8693 | 6.2394 to 6.2394 |
 | Largest threshold error, ladder and comparator (mV) | 0.59 | 0.12 | 0.82 |
 
 The parameters are read from model/tt, model/ss and model/ff (model_dwa.params). At the corners the
-units carry no mismatch. Over the ten mismatch samples the DAC1 units scatter by 0.032 % (sigma
-over each sample's mean, averaged over the samples) and the DAC2 units by 0.063 %.
+units carry no mismatch. Over the ten mismatch samples the DAC1 units scatter by 0.029 % (sigma
+over each sample's mean, averaged over the samples) and the DAC2 units by 0.058 %. The charge of a
+DAC1 unit's edge ranges from -85 to +116 aC over those samples, and its mean over the seven units,
+which is what the loop sees after rotation, from -39.6 to +34.6 aC.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| SNDR at -3 dBFS near 20 kHz, noise included (dB) | 85.64 | 83.94 | 86.24 | model |
-| In-band SFDR (dBc) | 100.39 | 92.60 | 103.18 | model |
-| int2 peak at the sampling edges, differential (V) | 0.248 | 0.235 | 0.328 | model |
+| SNDR at -3 dBFS near 20 kHz, noise included (dB) | 85.75 | 82.87 | 86.44 | model |
+| In-band SFDR (dBc) | 99.82 | 89.54 | 99.26 | model |
+| int2 peak at the sampling edges, differential (V) | 0.248 | 0.235 | 0.332 | model |
 | int1 gain per period k1 | 0.219 | 0.179 | 0.277 | model |
 
 | Mismatch sample at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 85.26 | 84.60 | 84.54 | 85.01 | 85.19 | 84.87 | 85.21 | 84.84 | 85.51 | 85.00 |
-| SFDR, DWA (dBc) | 94.34 | 94.08 | 92.34 | 97.12 | 100.71 | 92.96 | 97.12 | 97.66 | 98.36 | 95.26 |
-| SFDR gain over thermometer order (dB) | 15.57 | 10.66 | 8.62 | 14.69 | 17.30 | 4.20 | 14.20 | 5.08 | 11.96 | 10.83 |
+| SNDR (dB) | 83.30 | 80.77 | 83.78 | 82.05 | 85.65 | 81.02 | 82.32 | 85.11 | 84.27 | 85.11 |
+| SFDR, DWA (dBc) | 87.51 | 82.93 | 90.50 | 85.17 | 101.38 | 84.08 | 85.46 | 98.61 | 91.00 | 97.92 |
+| SFDR, thermometer order (dBc) | 81.46 | 88.11 | 85.20 | 84.75 | 85.93 | 85.74 | 84.51 | 92.87 | 83.93 | 91.60 |
+| SFDR gain over thermometer order (dB) | 5.68 | -4.93 | 5.74 | -0.14 | 14.29 | -1.67 | 0.82 | 6.29 | 7.73 | 13.03 |
 
 Each run is 65536 cycles at -3 dBFS on prime bin 83 (20.26 kHz) with a Hann window, after 64
 settling cycles. The gain over thermometer order compares 262144-cycle records of both orders with
-the same errors (R8). It stays under the stretch row's 20 dB because the drawn DAC1 matches so
-well that thermometer order already reaches 82 to 94 dBc, while the quantizer's threshold errors
-set the rotated DAC's largest spur (doc/notes/model-sfdr-gain-stretch.md).
+the same errors (R8). It stays under the stretch row's 20 dB: the drawn DAC1 matches so well that
+thermometer order already reaches 81 to 93 dBc, and now that each unit carries its own edge
+charge, the charges' mean over the units makes an even harmonic in both orders that rotation does
+not shape, which sets the largest spur of the worst samples (doc/notes/model-sfdr-gain-stretch.md,
+doc/notes/hunt-dac-edge-charge.md). The SNDR of the mismatch samples (80.77 dB at worst) is not a
+row; the sndr row is judged at the corners.
 
 ![Model spectrum at the worst corner](img/model_spectrum.png)
 
@@ -308,8 +345,12 @@ against 90.6 (doc/model_sweep.md).
 ## Open items
 
 signoff/pending lists what is unmet: the ladder taps' common-mode kick and the quantizer's decision
-scatter at the crossed corners, the excess-loop-delay budget with the routed logic, the 87 dB quantization-noise budget at long RC in the nominal model sweep, and
-the stretch row sfdr_over_thermometer. Each row gives its figure and the run that made it.
+scatter at the crossed corners, the excess-loop-delay budget with the routed logic, the 87 dB
+quantization-noise budget at long RC in the nominal model sweep, the stretch row
+sfdr_over_thermometer, the DAC edge charge under mismatch and from the logic's own edges, the
+model's noise shaping at ff and odd harmonics at ss, the long transistor spectrum, the transistor
+sine that CI does not rerun, and the drawn int2 and quantizer. Each row gives its figure and the
+run that made it.
 
 ## Blocks
 

@@ -4,8 +4,8 @@ The sndr and sfdr rows are judged on the model, so a transistor-level sine holds
 that the circuit makes and the model is compared with it on the same stimulus (S12 and S15 in
 doc/design_review.rst). Two runs serve:
 
-- The harmonics bench (benches/harmonics.py, `make harmonics-corners` at tt, ss and ff; CI runs
-  it at ss). Two whole-modulator runs side by side, each 64 settling and 576 recorded cycles of a
+- The harmonics bench (benches/harmonics.py in sweeps/harmonics.toml, `make harmonics-corners`
+  at tt, ss and ff). Two whole-modulator runs side by side, each 64 settling and 576 recorded cycles of a
   -3 dBFS tone at 27.34 kHz, the second with the tone inverted so that it reads the tone half a
   period later. One least-squares fit of the two records after a 150 kHz low-pass (each record its
   own DC and ramp, shared harmonics) gives HD2 to HD5, and the power at 1 to 4 and 4 to 8 MHz
@@ -14,6 +14,15 @@ doc/design_review.rst). Two runs serve:
 - `make spectrum`: 64 settling and 4096 recorded cycles, one coherent record, read by its
   spectrum (SNDR, SFDR, HD2 to HD5), beside the model with and without its noise.
 
+CI does not rerun the transistors (about 7,500 s of CPU a corner). `make harmonics-case` keeps
+each corner's transistor codes and block-run parameters in tests/cases/harmonics_CORNER.json with
+a digest of the circuit that the run simulated (the cells as signoff assembles them, the
+modulator, the rig, the rotation logic and the bench's deck). In CI, tests/test_model_agreement.py
+reruns the model on each case and holds HD2 and HD3 of the recorded transistors to -85 dBc, the
+model's in-band harmonics to within -85 dBc of theirs and its shaped noise to within 2 dB, and
+tools/harmonics_cases.py prints the table below from the cases and fails when the digest differs
+from the circuit that CI signs off.
+
 Both use KLU with ngspice's default charge tolerance and a 4 ns ceiling: the sign-off transients'
 1 pC tolerance over-reads the charge of each DAC edge (doc/notes/sim-dac-edge-steps.md). int1 is
 extracted, every other cell is from its schematic.
@@ -21,9 +30,10 @@ extracted, every other cell is from its schematic.
 ## make harmonics-corners, 2026-12-21
 
 Run with benches/harmonics.py as committed with this file, before the harmonic gap was limited to
-the band: `signoff sim signoff/moodsm.toml harmonics --corner tt,ss,ff -j 3` on 8 cores, with
-three other ngspice runs on the machine for its first 40 minutes. It took 1 h 13 min and 22,537 s
-of CPU in all (GNU time).
+the band, when the bench still stood in signoff/moodsm.toml (same cells and library as
+sweeps/harmonics.toml): `signoff sim signoff/moodsm.toml harmonics --corner tt,ss,ff -j 3` on 8
+cores, with three other ngspice runs on the machine for its first 40 minutes. It took 1 h 13 min
+and 22,537 s of CPU in all (GNU time). tests/cases/harmonics_tt.json, _ss and _ff are this run.
 
 | Figure | tt transistors | tt model | ss transistors | ss model | ff transistors | ff model |
 |---|---|---|---|---|---|---|
@@ -45,13 +55,14 @@ The edge charge that the block runs measured on each DAC unit, and the model use
 The run printed the harmonic gap over HD2 to HD5 (-89.8, -83.7 and -93.1 dBc). HD5 of 27.34 kHz
 lies outside the 125 kHz band and, at ss, is where the model and the transistors part most; the
 bench now compares the in-band harmonics only, and the gaps in the table were computed afterwards
-from the same run's recorded transistor and model codes with moodsm/harmonics.py as committed.
+from the same run's recorded transistor and model codes with moodsm/harmonics.py as committed;
+tools/harmonics_cases.py in CI prints the same figures from the cases.
 
 What the table says:
 
 - HD2 and HD3 on the transistors are at or below -92.8 dBc at every corner (ss worst), against
-  -72 and -69 dBc before the DAC switch was mended (doc/notes/hunt-dac-edge-charge.md). The
-  harmonics row's -85 dBc holds with 7.8 dB to spare.
+  HD2 of -72 and -69 dBc at tt and ss before the DAC switch was mended
+  (doc/notes/hunt-dac-edge-charge.md). The harmonics row's -85 dBc holds with 7.8 dB to spare.
 - The model's in-band harmonics follow the transistors' within -98 dBc. At ss the model has odd
   harmonics that the transistors lack (a 4096-cycle noiseless model spectrum at the same
   parameters reads HD3 -88.1 and HD5 -82.4 dBc), so it is pessimistic there; the cause is not

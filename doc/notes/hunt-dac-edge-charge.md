@@ -105,5 +105,10 @@ The SFDR (80 dBc) and SNDR (78 dB) limits hold in every sample, but HD2 passes t
 harmonics row in nine of ten. The spread comes mostly from the weak pull-ups of the gate drivers;
 four times their area would cut it by about 1.6, at the cost of the delay balance that the fix
 above set, and is not drawn. Listed on signoff/pending (dacsw-mismatch-isi). The runs were made
-with the cell netlist of the fix and the block runs' tt header with mismatch; the mismatch samples
-of the dc bench do not run the model, so CI does not repeat this table.
+by a scratch script with the cell netlist of the fix and an earlier tt header with mismatch, so
+their draws are not CI's; CI does not print HD2 a sample, but its sfdr row shows the same spur.
+
+In CI the model bench's own ten mismatch samples carry each unit's charge from their block runs
+(-85 to +116 aC a unit, means over the units -39.6 to +34.6 aC): the sfdr row's worst sample reads
+82.93 dBc and the samples' SNDR 80.77 to 85.65 dB (.ci/run on d57f248, 2026-12-21), against
+92.34 dBc and 84.54 dB before.

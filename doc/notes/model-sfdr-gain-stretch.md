@@ -32,3 +32,12 @@ Not mended, and no attempt was made. The gain measures how much the rotation rem
 errors, and the drawn array leaves little to remove. With this array a 20 dB gain would need a
 DWA SFDR near 110 dBc, under the floor of the record. The row is a stretch row and gates nothing.
 It is printed as unmet and listed on signoff/pending (stretch-sfdr-over-thermometer).
+
+## With each unit's edge charge
+
+Since the DAC block run measures each DAC1 unit's edge charge with its own mismatch
+(doc/notes/hunt-dac-edge-charge.md), the model's mismatch samples carry charges of -85 to +116 aC
+a unit. Their mean over the seven units makes an even harmonic in both orders, which rotation does
+not shape, so in the worst samples it sets the largest spur of both: the gain over thermometer
+order read -4.93 to 14.29 dB, the rotated SFDR 82.93 to 101.38 dBc and thermometer order 81.46 to
+92.87 dBc over the ten samples (.ci/run on d57f248, 2026-12-21).

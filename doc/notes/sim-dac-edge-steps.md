@@ -57,7 +57,9 @@ the figures' resolution.
 
 The default tolerance takes about 2.7 times the time points of the 1 pC one. A 1088-cycle run took
 6,647 s of CPU at tt on the old cell on a loaded machine, and 3,700 s on the new cell with a 1e-13 C
-tolerance. This is what the harmonics bench costs CI (signoff/pending, ci-cpu-budget).
+tolerance; the harmonics bench's 640-cycle halves took 3,400 to 3,900 s each (doc/harmonics.md).
+That is why CI holds the model to recorded runs of the bench instead of rerunning it
+(signoff/pending, harmonics-in-ci).
 
 ## Reading a charge from a deck
 
