@@ -5,11 +5,11 @@ that the circuit makes and the model is compared with it on the same stimulus (S
 doc/design_review.rst). Two runs serve:
 
 - The harmonics bench (benches/harmonics.py in sweeps/harmonics.toml, `make harmonics-corners`
-  at tt, ss and ff). Two whole-modulator runs side by side, each 64 settling and 576 recorded cycles of a
-  -3 dBFS tone at 27.34 kHz, the second with the tone inverted so that it reads the tone half a
-  period later. One least-squares fit of the two records after a 150 kHz low-pass (each record its
-  own DC and ramp, shared harmonics) gives HD2 to HD5, and the power at 1 to 4 and 4 to 8 MHz
-  gives the loop's noise shaping. The model runs the same two records, noiseless, from the same
+  at tt, ss and ff). Two whole-modulator runs side by side, each 64 settling and 576 recorded
+  cycles of a -3 dBFS tone at 27.34 kHz, the second with the tone inverted so that it reads the
+  tone half a period later. One least-squares fit of the two records after a 150 kHz low-pass
+  (each record its own DC and ramp, shared harmonics) gives HD2 to HD5, and the power at 1 to 4
+  and 4 to 8 MHz gives the loop's noise shaping. The model runs the same two records, noiseless, from the same
   corner's block runs.
 - `make spectrum`: 64 settling and 4096 recorded cycles, one coherent record, read by its
   spectrum (SNDR, SFDR, HD2 to HD5), beside the model with and without its noise.
@@ -65,8 +65,12 @@ What the table says:
   (doc/notes/hunt-dac-edge-charge.md). The harmonics row's -85 dBc holds with 7.8 dB to spare.
 - The model's in-band harmonics follow the transistors' within -98 dBc. At ss the model has odd
   harmonics that the transistors lack (a 4096-cycle noiseless model spectrum at the same
-  parameters reads HD3 -88.1 and HD5 -82.4 dBc), so it is pessimistic there; the cause is not
-  found (signoff/pending, model-odd-harmonics-ss).
+  parameters reads HD3 -88.1 and HD5 -82.4 dBc), so it is pessimistic there. They are not a
+  smooth nonlinearity: HD5 moves to between -86 and -93 dBc when any one of the DAC delay, C1, R2
+  or C2 takes its tt value, and to -99.2 dBc with all of ss's resistors and capacitors at tt, so
+  they are patterns of the 3-bit quantization at ss's loop coefficients, which small differences
+  between the model and the transistors move (scratch model runs; signoff/pending,
+  model-odd-harmonics-ss).
 - The model's noise shaping follows the transistors' within 0.6 dB at tt and ss, but at ff it
   parts by 2.8 dB, against the model_noise_shaping row's 2 dB: the transistors put 2.8 dB more
   noise at 1 to 4 MHz and 2.6 dB less at 4 to 8 MHz. Single changes of the model's parameters at
