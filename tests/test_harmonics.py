@@ -27,9 +27,22 @@ def record(dbc=(), phase=0.4, noise=0.0, seed=3, points=POINTS, start=0.0):
     return values
 
 
+def halves(dbc=(), noise=0.0, seed=3):
+    """Two records of SEGMENT clocks, the second with the tone inverted (half a period later)."""
+    return [harmonics.Segment(record(dbc, noise=noise, seed=seed, points=SEGMENT), 0.0),
+            harmonics.Segment(record(dbc, noise=noise, seed=seed + 100, points=SEGMENT, start=HALF), HALF)]
+
+
+RECORDS = pytest.mark.parametrize("records", [
+    lambda dbc, **noise: [harmonics.Segment(record(dbc, **noise), 0.0)],
+    lambda dbc, **noise: halves(dbc, **noise),
+], ids=["one record", "two halves"])
+
+
 # FIT
-def test_fit_reads_known_harmonics():
-    result = harmonics.fit(record((-72.0, -90.0, -80.0)), TONE, FCLK)
+@RECORDS
+def test_fit_reads_known_harmonics(records):
+    result = harmonics.fit_segments(records((-72.0, -90.0, -80.0)), TONE, FCLK)
     assert result.amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
     assert result.dbc[0] == pytest.approx(-72.0, abs=0.05)
     assert result.dbc[1] == pytest.approx(-90.0, abs=0.05)
@@ -37,10 +50,11 @@ def test_fit_reads_known_harmonics():
     assert result.dbc[3] < -150
 
 
-def test_fit_holds_its_level_under_shaped_noise():
+@RECORDS
+def test_fit_holds_its_level_under_shaped_noise(records):
     # the shaped noise is about 30 dB above a -72 dBc harmonic at half the clock
     for seed in range(5):
-        result = harmonics.fit(record((-72.0, -85.0), noise=0.05, seed=seed), TONE, FCLK)
+        result = harmonics.fit_segments(records((-72.0, -85.0), noise=0.05, seed=seed), TONE, FCLK)
         assert result.dbc[0] == pytest.approx(-72.0, abs=1.0)
         assert result.dbc[1] == pytest.approx(-85.0, abs=3.0)
 
@@ -76,32 +90,11 @@ def test_fit_refuses_a_bare_fundamental():
 
 
 # SEGMENTS
-def halves(dbc=(), noise=0.0, seed=3):
-    """Two records of SEGMENT clocks, the second with the tone inverted (half a period later)."""
-    return [harmonics.Segment(record(dbc, noise=noise, seed=seed, points=SEGMENT), 0.0),
-            harmonics.Segment(record(dbc, noise=noise, seed=seed + 100, points=SEGMENT, start=HALF), HALF)]
-
-
-def test_segments_read_known_harmonics():
-    result = harmonics.fit_segments(halves((-72.0, -90.0, -80.0)), TONE, FCLK)
-    assert result.amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
-    assert result.dbc[0] == pytest.approx(-72.0, abs=0.05)
-    assert result.dbc[1] == pytest.approx(-90.0, abs=0.05)
-    assert result.dbc[2] == pytest.approx(-80.0, abs=0.05)
-
-
 def test_one_segment_is_the_plain_fit():
     levels = record((-72.0, -90.0), noise=0.01)
     plain = harmonics.fit(levels, TONE, FCLK)
     segment = harmonics.fit_segments([harmonics.Segment(levels, 0.0)], TONE, FCLK)
     assert segment.dbc == pytest.approx(plain.dbc, abs=1e-9)
-
-
-def test_segments_hold_their_level_under_shaped_noise():
-    for seed in range(5):
-        result = harmonics.fit_segments(halves((-72.0, -85.0), noise=0.05, seed=seed), TONE, FCLK)
-        assert result.dbc[0] == pytest.approx(-72.0, abs=1.0)
-        assert result.dbc[1] == pytest.approx(-85.0, abs=3.0)
 
 
 def test_segments_need_their_starts():
