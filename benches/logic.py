@@ -53,7 +53,8 @@ def main():
         raise SystemExit(f"the Verilator bench made no check; see {log}")
 
     # ICARUS RESET TEST
-    # The outputs must be unknown before the first reset edge, or the test shows nothing.
+    # The outputs must be unknown before the first reset edge, or the test shows nothing. Its
+    # errors in the reset pattern count as failures of the bench.
     image = folder / "reset.vvp"
     step(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), str(RESET_TEST), str(RTL)],
          folder / "iverilog.log", folder)
@@ -62,10 +63,11 @@ def main():
     start = count(text, "start_unknowns", log)
     samples = count(text, "reset_samples", log)
     unknowns = count(text, "reset_unknowns", log)
+    pattern_errors = count(text, "reset_pattern_errors", log)
     if samples == 0 or start == 0:
         raise SystemExit(f"the reset test sampled nothing or started from known outputs; see {log}")
 
-    print(f"failures = {failures}")
+    print(f"failures = {failures + pattern_errors}")
     print(f"reset_unknowns = {unknowns}")
 
 

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "Vdwa_core.h"
+#include "Vdwa_core___024root.h"
 #include "verilated.h"
 
 namespace {
@@ -27,40 +28,50 @@ uint8_t thermometer_input(int code) { return static_cast<uint8_t>((1u << code) -
 
 // REFERENCE
 // Holds the pointer as a unit index and walks the unit list for each select word.
+// dout and pointer are -1 until the first falling edge
 struct Expected {
-  int code;
+  int dout;
+  int pointer;
   uint8_t sel1;
   uint8_t sel2;
 };
 
 class Reference {
  public:
-  Expected step(uint8_t therm, bool reset) {
-    int code = 0;
-    if (reset) {
-      // Reset alternates codes 3 and 4 from unit 0, starting at 3 when the last code is not 3.
-      code = (last_code == 3) ? 4 : 3;
-      pointer = 0;
-    } else {
-      for (int line = 0; line < UNITS; line++)
-        if (therm & (1u << line)) code++;
-    }
-
+  // Outputs with these inputs held, from the state that the last falling edge left
+  Expected settled(uint8_t therm, bool reset) const {
+    int code = reset ? reset_code() : count(therm);
+    int first = reset ? 0 : pointer;  // reset selects from unit 0 whatever the pointer
     UnitSet rotated{};
     UnitSet lowest{};
-    for (int count = 0; count < code; count++) {
-      rotated[(pointer + count) % UNITS] = true;
-      lowest[count] = true;
+    for (int unit = 0; unit < code; unit++) {
+      rotated[(first + unit) % UNITS] = true;
+      lowest[unit] = true;
     }
+    return {dout, known ? pointer : -1, word_of(rotated), word_of(lowest)};
+  }
 
-    if (!reset) pointer = (pointer + code) % UNITS;
-    last_code = code;
-    return {code, word_of(rotated), word_of(lowest)};
+  void fall(uint8_t therm, bool reset) {
+    int code = reset ? reset_code() : count(therm);
+    pointer = reset ? 0 : (pointer + code) % UNITS;
+    dout = code;
+    known = true;
   }
 
  private:
+  static int count(uint8_t therm) {
+    int code = 0;
+    for (int line = 0; line < UNITS; line++)
+      if (therm & (1u << line)) code++;
+    return code;
+  }
+
+  // Reset alternates codes 3 and 4, starting at 3 when the last code is not 3
+  int reset_code() const { return (dout == 3) ? 4 : 3; }
+
   int pointer = 0;
-  int last_code = -1;  // unknown before the first edge
+  int dout = -1;
+  bool known = false;
 };
 
 // BENCH
@@ -76,21 +87,24 @@ class Bench {
   ~Bench() { dut->final(); }
 
   // Inputs change while the clock is high, half a period away from the active falling edge.
+  // sel1 and sel2 are read just before that edge, where the DAC units register them, and
+  // every output again after both edges.
   void cycle(uint8_t therm, bool reset = false) {
     dut->therm = therm;
     dut->rst_n = reset ? 0 : 1;
     dut->eval();
+    compare(reference.settled(therm, reset), therm, reset, "before the falling");
+    history.push_back(dut->sel1);
 
-    Expected expected = reference.step(therm, reset);
+    reference.fall(therm, reset);
     dut->clk = 0;
     dut->eval();
-    compare(expected, therm, reset, "falling");
+    Expected after = reference.settled(therm, reset);
+    compare(after, therm, reset, "after the falling");
 
     dut->clk = 1;
     dut->eval();
-    compare(expected, therm, reset, "rising");
-
-    history.push_back(dut->sel1);
+    compare(after, therm, reset, "after the rising");
     cycles++;
   }
 
@@ -139,14 +153,18 @@ class Bench {
 
  private:
   void compare(const Expected &expected, uint8_t therm, bool reset, const char *edge) {
-    const int outputs[3][2] = {{dut->dout, expected.code}, {dut->sel1, expected.sel1}, {dut->sel2, expected.sel2}};
-    const char *names[3] = {"dout", "sel1", "sel2"};
-    for (int output = 0; output < 3; output++) {
+    const int outputs[4][2] = {{dut->dout, expected.dout},
+                               {dut->rootp->dwa_core__DOT__ptr, expected.pointer},
+                               {dut->sel1, expected.sel1},
+                               {dut->sel2, expected.sel2}};
+    const char *names[4] = {"dout", "ptr", "sel1", "sel2"};
+    for (int output = 0; output < 4; output++) {
+      if (outputs[output][1] < 0) continue;
       checks++;
       if (outputs[output][0] == outputs[output][1]) continue;
       failures++;
       if (failures <= REPORTED_MISMATCHES)
-        std::printf("mismatch in %s, cycle %zu after the %s edge: therm 0x%02x reset %d %s 0x%02x expected 0x%02x\n",
+        std::printf("mismatch in %s, cycle %zu %s edge: therm 0x%02x reset %d %s 0x%02x expected 0x%02x\n",
                     group.c_str(), cycles, edge, therm, reset ? 1 : 0, names[output], outputs[output][0],
                     outputs[output][1]);
     }

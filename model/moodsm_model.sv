@@ -164,11 +164,13 @@ module moodsm_model
 
   // CLOCK AND LOOP
   // The analog states are integrated in zero simulation time, one segment ahead of the
-  // logic. The first segment needs only the selections held from the previous cycle, and
-  // the new ones are read a quarter period after the falling edge. The logic's outputs are
-  // zero until its first falling edge, so both DACs start at code 0.
+  // logic. The first segment needs only the selections held from the previous cycle. The
+  // logic's selects are combinational, so they are captured just before the falling edge,
+  // as the DAC units' flip-flops do, and applied at switch_time. The units hold zero until
+  // their first falling edge, so both DACs start at code 0.
   initial begin
     real period, sigma, switch_time, t;
+    logic [6:0] next1, next2;
 
     clk = 1'b0;
     rst_n = 1'b0;
@@ -192,8 +194,8 @@ module moodsm_model
       gdac1 += 1.0 / p.ru1[k];
       gdac2 += 1.0 / p.ru2[k];
     end
-    held1 = p.rotate ? sel1 : sel2;
-    held2 = sel2;
+    held1 = '0;
+    held2 = '0;
     dac1 = dac_current(held1, p.ru1);
     dac2 = dac_current(held2, p.ru2);
 
@@ -212,10 +214,12 @@ module moodsm_model
 
       // FALLING EDGE
       #(period * 0.5e9);
+      next1 = p.rotate ? sel1 : sel2;
+      next2 = sel2;
       clk = 1'b0;
       #(period * 0.25e9);
       if (n == 1) rst_n = 1'b1;
-      switch_units(p.rotate ? sel1 : sel2, sel2);
+      switch_units(next1, next2);
       code = dout;
       strobe = 1'b1;
       integrate(switch_time, t + period);

@@ -1,7 +1,7 @@
 // Data-weighted averaging pointer and thermometer select for the two feedback DACs.
 
 module dwa_core (
-  input  logic       clk,
+  input  logic       clk,     // DAC phase ckd
   input  logic       rst_n,
   input  logic [6:0] therm,   // SR latch outputs
   output logic [2:0] dout,    // code, the count of ones in therm
@@ -10,6 +10,7 @@ module dwa_core (
 );
 
   logic [2:0] ptr;
+  logic       upper;          // the next reset code is 4
 
   // CODE AND NEXT STATE
   logic [2:0] code;
@@ -29,27 +30,42 @@ module dwa_core (
   assign sum         = {1'b0, ptr} + {1'b0, code};
   assign ptr_next    = (sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0];
 
+  // SELECTS
+  // The DAC units register sel on the same falling edge as dout, so sel is left
+  // combinational here. While reset is held it carries the code that dout takes on
+  // that edge, and an unknown upper takes the else branch, so sel is known from the
+  // first reset cycle on.
+  always_comb begin
+    if (!rst_n) begin
+      if (upper) begin
+        sel1 = 7'b0001111;
+        sel2 = 7'b0001111;
+      end else begin
+        sel1 = 7'b0000111;
+        sel2 = 7'b0000111;
+      end
+    end else begin
+      sel1 = rotated;
+      sel2 = thermometer;
+    end
+  end
+
   // REGISTERS
-  // Reset is sampled on the falling edge and alternates codes 3 and 4, so the DAC
-  // average stays at zero while it is held. The if/else takes the else branch on an
-  // unknown dout, which leaves every output known after the first reset edge.
+  // Reset alternates codes 3 and 4, so the DAC average stays at zero while it is held.
   always_ff @(negedge clk) begin
     if (!rst_n) begin
       ptr <= 3'd0;
-      if (dout == 3'd3) begin
-        dout <= 3'd4;
-        sel1 <= 7'b0001111;
-        sel2 <= 7'b0001111;
+      if (upper) begin
+        dout  <= 3'd4;
+        upper <= 1'b0;
       end else begin
-        dout <= 3'd3;
-        sel1 <= 7'b0000111;
-        sel2 <= 7'b0000111;
+        dout  <= 3'd3;
+        upper <= 1'b1;
       end
     end else begin
-      ptr  <= ptr_next;
-      dout <= code;
-      sel1 <= rotated;
-      sel2 <= thermometer;
+      ptr   <= ptr_next;
+      dout  <= code;
+      upper <= code == 3'd3;
     end
   end
 
