@@ -13,7 +13,7 @@ WORK = run.ROOT / "build/flow"
 REPORTS = WORK / "reports/sky130hd/dwa_core/base"
 LOGS = WORK / "logs/sky130hd/dwa_core/base"
 CHECK_NAMES = ["setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns",
-               "unrouted_nets", "antenna_nets", "cells", "cell_area_um2"]
+               "select_path_slow_ns", "unrouted_nets", "antenna_nets", "cells", "cell_area_um2"]
 COUNTS = ["unrouted_nets", "antenna_nets", "cells"]
 
 
@@ -46,6 +46,8 @@ def check_figures(text):
     for name in COUNTS:
         if figures[name] < 0 or figures[name] != int(figures[name]):
             raise SystemExit(f"{name} = {figures[name]} is not a count")
+    if figures["select_path_slow_ns"] <= 0:
+        raise SystemExit(f"select_path_slow_ns = {figures['select_path_slow_ns']} is not a path delay")
     return figures
 
 
@@ -61,11 +63,13 @@ def route_drc(report, log):
 
 
 def summary(figures, drc):
-    """The bench's figures: worst setup and hold slack over both corners, and every violation."""
+    """The bench's figures: worst setup and hold slack over both corners, every violation, and the
+    longest path from therm to sel at slow."""
     return {
         "setup_slack_ns": min(figures["setup_slack_slow_ns"], figures["setup_slack_fast_ns"]),
         "hold_slack_ns": min(figures["hold_slack_slow_ns"], figures["hold_slack_fast_ns"]),
         "violations": drc + int(figures["antenna_nets"]) + int(figures["unrouted_nets"]),
+        "select_path_ns": figures["select_path_slow_ns"],
     }
 
 
@@ -96,6 +100,7 @@ def main():
     print(f"setup_slack_ns = {bench['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {bench['hold_slack_ns']:.4f}")
     print(f"violations = {bench['violations']}")
+    print(f"select_path_ns = {bench['select_path_ns']:.4f}")
 
 
 if __name__ == "__main__":

@@ -37,6 +37,26 @@ foreach corner {slow fast} {
   }
 }
 
+# SELECT PATH
+# Delay from the therm ports through the rotation to the sel ports at slow, the longest of the
+# worst paths to each sel port, without the input delay
+set ends [find_timing_paths -from [get_ports {therm[*]}] -to [get_ports {sel1[*] sel2[*]}] \
+  -path_delay max -corner slow -group_path_count 100 -endpoint_path_count 1]
+if { [llength $ends] != 14 } {
+  error "[llength $ends] of the 14 sel ports have a constrained path from therm at slow"
+}
+set longest ""
+foreach end $ends {
+  set points [get_property $end points]
+  set delay [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+  if { $longest eq "" || $delay > $longest } {
+    set longest $delay
+  }
+}
+puts $report [format "select_path_slow_ns = %.4f" $longest]
+report_checks -from [get_ports {therm[*]}] -to [get_ports {sel1[*] sel2[*]}] -path_delay max -corner slow \
+  -format full_clock_expanded
+
 # ROUTING
 set block [ord::get_db_block]
 set unrouted 0

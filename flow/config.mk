@@ -25,8 +25,8 @@ export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5 5 65 65
 
 # PLACEMENT
-# Outputs are driven straight from their registers: a port buffer costs 0.2 ns of the 1.5 ns
-# clock-to-output budget at the slow corner, and each output sees only a switch driver's gates
+# Outputs get no port buffer: one costs 0.2 ns of dout's 1.5 ns clock-to-output budget at the
+# slow corner, and each output drives a single flip-flop input or gate
 export BUFFER_PORTS_ARGS = -inputs
 
 # RUN

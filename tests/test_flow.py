@@ -12,6 +12,7 @@ CHECK = """setup_slack_slow_ns = 0.1232
 hold_slack_slow_ns = 1.1171
 setup_slack_fast_ns = 1.0260
 hold_slack_fast_ns = 0.3971
+select_path_slow_ns = 7.3674
 unrouted_nets = 1
 antenna_nets = 3
 cells = 143
@@ -47,6 +48,7 @@ def test_check_figures_reads_every_name():
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.3971)
     assert figures["antenna_nets"] == 3
     assert figures["cell_area_um2"] == pytest.approx(1267.5)
+    assert figures["select_path_slow_ns"] == pytest.approx(7.3674)
 
 
 @pytest.mark.parametrize("text", [
@@ -58,6 +60,9 @@ def test_check_figures_reads_every_name():
     CHECK.replace("0.3971", "0.39x"),
     CHECK.replace("unrouted_nets = 1", "unrouted_nets = -1"),
     CHECK.replace("unrouted_nets = 1", "unrouted_nets = 1.5"),
+    CHECK.replace("select_path_slow_ns = 7.3674\n", ""),
+    CHECK.replace("7.3674", "0"),
+    CHECK.replace("7.3674", "-7.3674"),
     CHECK + "cells = 143\n",
     CHECK + "Error: something\n",
 ])
@@ -96,6 +101,10 @@ def test_summary_takes_the_worst_corner_in_either_order(slow, fast):
     bench = flow.summary(figures, 0)
     assert bench["setup_slack_ns"] == min(slow, fast)
     assert bench["hold_slack_ns"] == min(slow, fast)
+
+
+def test_summary_passes_the_select_path_on():
+    assert flow.summary(flow.check_figures(CHECK), 0)["select_path_ns"] == pytest.approx(7.3674)
 
 
 def test_summary_adds_every_kind_of_violation():
