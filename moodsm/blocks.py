@@ -109,7 +109,11 @@ set wr_vecnames
 op
 {print_op}
 
-* SMALL SIGNAL
+{dynamic}.endc
+.end
+"""
+
+DYNAMIC = """* SMALL SIGNAL
 alter vin_ac ac = 1
 ac lin 3 {settle_frequency} {gain_frequency}
 {print_ac}
@@ -126,8 +130,6 @@ alter vuse1 dc = 0
 alter vuse2 dc = 1
 tran 0.1u 20u 0 0.2u
 wrdata swing2.data v(x2p,x2n)
-.endc
-.end
 """
 
 NOISE = """* NOISE
@@ -296,9 +298,10 @@ def _print_complex(name, expression):
     return f"let {name}_re = real({expression})\nlet {name}_im = imag({expression})\nprint {name}_re {name}_im"
 
 
-def loop_deck(header, netlist, code=4, noise=True):
+def loop_deck(header, netlist, code=4, noise=True, dynamic=True):
     """Both integrators at the operating point, each DAC at code 4, with a .noise run where the
-    model is to carry noise."""
+    model is to carry noise. Without dynamic the deck stops after the operating point, and noise
+    is ignored."""
     switches = []
     for dac in (1, 2):
         for unit in range(UNITS):
@@ -317,10 +320,10 @@ def loop_deck(header, netlist, code=4, noise=True):
     print_op = "\n".join(_print(name, expression) for name, expression in values.items())
     print_ac = "\n".join(f"let ac_{name} = {expression}\n" + _print_complex(f"low_{name}", f"ac_{name}[0]") + "\n"
                          + _print_complex(f"high_{name}", f"ac_{name}[2]") for name, expression in AC_VALUES.items())
+    later = DYNAMIC.format(print_ac=print_ac, noise=NOISE.format(band=BAND) if noise else "",
+                           settle_frequency=SETTLE_FREQUENCY, gain_frequency=GAIN_FREQUENCY) if dynamic else ""
     return LOOP_DECK.format(
-        header=header, netlist=netlist, supply=SUPPLY, switches="\n".join(switches), print_op=print_op, print_ac=print_ac,
-        noise=NOISE.format(band=BAND) if noise else "",
-        settle_frequency=SETTLE_FREQUENCY, gain_frequency=GAIN_FREQUENCY, band=BAND,
+        header=header, netlist=netlist, supply=SUPPLY, switches="\n".join(switches), print_op=print_op, dynamic=later,
         reverse=SWING_REVERSE, reverse_end=SWING_REVERSE + 0.01e-6)
 
 
@@ -465,63 +468,172 @@ def _complex(log, name):
     return complex(run.measured(log, f"{name}_re"), run.measured(log, f"{name}_im"))
 
 
-def measure(folder, header, netlist, env, noise=True):
-    """Runs the block decks in a folder blocks under folder and returns the model's parameters
-    for this corner and sample. Without noise, noise_vrms is zero and the .noise run is left out."""
-    folder = pathlib.Path(folder) / "blocks"
-    folder.mkdir(parents=True, exist_ok=True)
-    fullscale = float(env["vrefp"]) - float(env["vrefn"])
+# BLOCK RUNS
+STAGES = ((1, "rin", "ru1"), (2, "r2", "ru2"))
 
-    deck = folder / "loop.sp"
-    deck.write_text(loop_deck(header, netlist, noise=noise))
-    log = run.ngspice(deck, folder / "loop.log")
+# parameters that a mismatch sample measures again, each in place of the nominal one
+SAMPLE_PARAMETERS = (
+    "rin", "r2", *(f"ru{stage}_{unit}" for stage in (1, 2) for unit in range(UNITS)), "vos1", "vos2",
+    *(f"thr_{j}" for j in range(UNITS)), *(f"isi1_{unit}" for unit in range(UNITS)), "isi2", "dac_delay",
+)
+
+
+def operating_point(log, fullscale):
+    """Input resistors, DAC unit resistances with their switches and op-amp offsets from the loop
+    deck's operating point."""
     value = lambda name: run.measured(log, name)  # noqa: E731
-
     if abs(value("x1")) > 1e-3 or abs(value("x2")) > 1e-3 or abs(value("u1")) > fullscale:
         raise ValueError("the servos did not hold both integrators at zero")
     parameters = {}
-    for stage, resistor, units in ((1, "rin", "ru1"), (2, "r2", "ru2")):
-        r_in = 2.0 / (1.0 / value(f"{resistor}_p") + 1.0 / value(f"{resistor}_n"))
+    for stage, resistor, units in STAGES:
+        parameters[resistor] = 2.0 / (1.0 / value(f"{resistor}_p") + 1.0 / value(f"{resistor}_n"))
         r_units = unit_resistances([value(f"ru{stage}p{unit}") for unit in range(UNITS)],
                                    [value(f"ru{stage}n{unit}") for unit in range(UNITS)],
                                    [value(f"ron{stage}{side}{unit}") for side in "pn" for unit in range(UNITS)])
+        for unit in range(UNITS):
+            parameters[f"{units}_{unit}"] = r_units[unit]
+        parameters[f"vos{stage}"] = -value(f"vg{stage}")
+    return parameters
+
+
+def small_signal(log, operating):
+    """Capacitors, Rz and both op-amps' gain and bandwidth from the loop deck's AC run, with the
+    resistors of its operating point."""
+    parameters = {}
+    for stage, resistor, units in STAGES:
+        r_in = operating[resistor]
+        r_units = [operating[f"{units}_{unit}"] for unit in range(UNITS)]
         low = _complex(log, f"low_x{stage}") / _complex(log, f"low_vg{stage}")
         high = _complex(log, f"high_x{stage}") / _complex(log, f"high_vg{stage}")
-        gain, bandwidth = opamp_gain(low, high, GAIN_FREQUENCY)
+        parameters[f"a{stage}"], parameters[f"gbw{stage}"] = opamp_gain(low, high, GAIN_FREQUENCY)
         capacitance, series = series_branch(
             _complex(log, f"high_u{stage}"), _complex(log, f"high_vg{stage}"), _complex(log, f"high_x{stage}"),
             r_in, r_units, GAIN_FREQUENCY)
-        parameters[resistor] = r_in
         parameters[f"c{stage}"] = capacitance
         if stage == 2:
             parameters["rz"] = series
-        for unit in range(UNITS):
-            parameters[f"{units}_{unit}"] = r_units[unit]
-        parameters[f"a{stage}"] = gain
-        parameters[f"gbw{stage}"] = bandwidth
-        parameters[f"vos{stage}"] = -value(f"vg{stage}")
-    parameters["noise_vrms"] = value("noise_vrms") if noise else 0.0
+    return parameters
 
+
+def loop_run(folder, header, netlist, env, noise=True, dynamic=True):
+    """Runs the loop deck in folder. Without dynamic only the operating point is run and read."""
+    deck = pathlib.Path(folder) / "loop.sp"
+    deck.write_text(loop_deck(header, netlist, noise=noise, dynamic=dynamic))
+    log = run.ngspice(deck, deck.with_suffix(".log"))
+    parameters = operating_point(log, float(env["vrefp"]) - float(env["vrefn"]))
+    if not dynamic:
+        return parameters
+    parameters.update(small_signal(log, parameters))
+    parameters["noise_vrms"] = run.measured(log, "noise_vrms") if noise else 0.0
     for stage in (1, 2):
         name = f"v(x{stage}p,x{stage}n)"
-        columns = waves.read_wrdata(folder / f"swing{stage}.data", ["time", name])
+        columns = waves.read_wrdata(deck.parent / f"swing{stage}.data", ["time", name])
         parameters[f"swing{stage}"] = swing(columns["time"], columns[name])
+    return parameters
 
-    deck = folder / "quantizer.sp"
+
+def threshold_run(folder, header, netlist):
+    """Runs the quantizer deck in folder; returns the thresholds and the delay from clk to ckl."""
+    deck = pathlib.Path(folder) / "quantizer.sp"
     deck.write_text(threshold_deck(header, netlist))
-    log = run.ngspice(deck, folder / "quantizer.log")
-    for j in range(UNITS):
-        parameters[f"thr_{j}"] = run.measured(log, f"threshold{j}")
-    ckl_delay = run.measured(log, "ckl_delay")
+    log = run.ngspice(deck, deck.with_suffix(".log"))
+    return {f"thr_{j}": run.measured(log, f"threshold{j}") for j in range(UNITS)}, run.measured(log, "ckl_delay")
 
-    deck = folder / "dac.sp"
+
+def dac_run(folder, header, netlist, env):
+    """Runs the DAC deck in folder; returns each unit's edge charge (isi1_0 to isi1_6, isi2) and
+    switch_delay, from sel to the first DAC1 unit's outputs."""
+    deck = pathlib.Path(folder) / "dac.sp"
     deck.write_text(dac_deck(header, netlist))
-    log = run.ngspice(deck, folder / "dac.log")
+    log = run.ngspice(deck, deck.with_suffix(".log"))
     period = 1.0 / float(env["fclk"])
     charge = lambda name: edge_charge(run.measured(log, f"charge{name}"), run.measured(log, f"high{name}"),  # noqa: E731
                                       run.measured(log, f"low{name}"), period)
-    for unit in range(UNITS):
-        parameters[f"isi1_{unit}"] = charge(f"1_{unit}")
-    parameters["isi2"] = charge("2_0")
-    parameters["dac_delay"] = ckl_delay + BRIDGE_DELAY + run.measured(log, "switch_delay")
+    found = {f"isi1_{unit}": charge(f"1_{unit}") for unit in range(UNITS)}
+    found["isi2"] = charge("2_0")
+    found["switch_delay"] = run.measured(log, "switch_delay")
+    return found
+
+
+def _quantizer_and_dac(folder, header, netlist, env):
+    thresholds, ckl_delay = threshold_run(folder, header, netlist)
+    dac = dac_run(folder, header, netlist, env)
+    return {**thresholds, **{name: dac[name] for name in dac if name != "switch_delay"},
+            "dac_delay": ckl_delay + BRIDGE_DELAY + dac["switch_delay"]}
+
+
+def _blocks_folder(folder):
+    folder = pathlib.Path(folder) / "blocks"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def measure(folder, header, netlist, env, noise=True):
+    """Runs the block decks in a folder blocks under folder and returns the model's parameters
+    for this corner and sample. Without noise, noise_vrms is zero and the .noise run is left out."""
+    folder = _blocks_folder(folder)
+    parameters = loop_run(folder, header, netlist, env, noise=noise)
+    parameters.update(_quantizer_and_dac(folder, header, netlist, env))
     return parameters
+
+
+def sample_measure(folder, header, netlist, env):
+    """Runs the decks whose figures mismatch moves, in a folder blocks under folder, and returns
+    the SAMPLE_PARAMETERS of this sample: the loop deck's operating point alone, the quantizer
+    deck and the DAC deck."""
+    folder = _blocks_folder(folder)
+    parameters = loop_run(folder, header, netlist, env, dynamic=False)
+    parameters.update(_quantizer_and_dac(folder, header, netlist, env))
+    return {name: parameters[name] for name in SAMPLE_PARAMETERS}
+
+
+# MISMATCH SAMPLES
+def _is_switch_line(line):
+    return "mc_mm_switch" in line.lower()
+
+
+def _seed_words(line):
+    words = line.split()
+    if not words or not words[0].lower().startswith(".option"):
+        return []
+    return [index for index, word in enumerate(words) if word.lower().startswith("seed=")]
+
+
+def sample_header(text, seed):
+    """A corner's header text turned into mismatch sample seed's: MC_MM_SWITCH set to 1 and
+    .option seed set to seed, every other line and option kept."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"a sample seed is a whole number from 1, not {seed!r}")
+    lines = text.splitlines()
+    switches = [number for number, line in enumerate(lines) if _is_switch_line(line)]
+    seeds = [number for number, line in enumerate(lines) if _seed_words(line)]
+    if len(switches) != 1:
+        raise ValueError(f"the header sets MC_MM_SWITCH on {len(switches)} lines, not one")
+    if len(seeds) != 1:
+        raise ValueError(f"the header sets the seed on {len(seeds)} .option lines, not one")
+    switch = lines[switches[0]].replace("=", " ").split()
+    if len(switch) != 3 or switch[0].lower() != ".param" or switch[1] != "MC_MM_SWITCH" or switch[2] not in ("0", "1"):
+        raise ValueError(f"cannot read the header's mismatch line: {lines[switches[0]]!r}")
+    words = lines[seeds[0]].split()
+    found = _seed_words(lines[seeds[0]])
+    if len(found) != 1 or not words[found[0]][5:].isdigit():
+        raise ValueError(f"cannot read the header's seed line: {lines[seeds[0]]!r}")
+    lines[switches[0]] = ".param MC_MM_SWITCH=1"
+    words[found[0]] = f"seed={seed}"
+    lines[seeds[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def merge_sample(nominal, sample):
+    """The nominal parameters with every one of SAMPLE_PARAMETERS taken from the sample."""
+    if set(sample) != set(SAMPLE_PARAMETERS):
+        missing = sorted(set(SAMPLE_PARAMETERS) - set(sample))
+        extra = sorted(set(sample) - set(SAMPLE_PARAMETERS))
+        raise ValueError(f"the sample lacks {missing} and holds {extra} beyond the sample parameters")
+    absent = [name for name in SAMPLE_PARAMETERS if name not in nominal]
+    if absent:
+        raise ValueError(f"the nominal parameters lack {absent}")
+    for name, value in sample.items():
+        if not np.isfinite(value):
+            raise ValueError(f"the sample's {name} is not finite")
+    return {**nominal, **sample}

@@ -162,3 +162,103 @@ def test_dac_deck_toggles_every_dac1_unit_and_one_dac2_unit():
     for unit in range(blocks.UNITS):
         assert f"meas tran charge1_{unit} integ unit1_{unit}" in deck
     assert "meas tran charge2_0 integ unit2_0" in deck
+
+
+def test_operating_point_deck_stops_after_op():
+    deck = blocks.loop_deck("header.spice", "cells.spice", dynamic=False)
+    commands = [line.split()[0] for line in deck.split(".control", 1)[1].splitlines() if line.strip()]
+    assert "op" in commands
+    assert not {"ac", "noise", "tran", "wrdata"} & set(commands)
+    assert "print ru1p6" in deck and "print vg2" in deck
+
+
+# MISMATCH SAMPLES
+CORNER_HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/models_fet.spice
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_sample_header_known_answer():
+    expected = """* tt
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.include /kit/models_fet.spice
+.option seed=7 reltol=1e-4
+.temp 27
+.param vdd=1.8
+"""
+    assert blocks.sample_header(CORNER_HEADER, 7) == expected
+
+
+def test_sample_header_gives_each_seed_its_own_draw():
+    first, second = blocks.sample_header(CORNER_HEADER, 3), blocks.sample_header(CORNER_HEADER, 10)
+    assert ".option seed=3 " in first and ".option seed=10 " in second
+
+
+@pytest.mark.parametrize("text", [
+    CORNER_HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+    CORNER_HEADER.replace(".option seed=1 reltol=1e-4\n", ".option reltol=1e-4\n"),
+    CORNER_HEADER + ".param MC_MM_SWITCH=0\n",
+    CORNER_HEADER + ".option seed=2\n",
+    CORNER_HEADER.replace("seed=1 ", "seed=1 seed=2 "),
+    CORNER_HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH={x}"),
+    CORNER_HEADER.replace("seed=1", "seed=x"),
+])
+def test_sample_header_refuses_a_header_it_cannot_rewrite(text):
+    with pytest.raises(ValueError):
+        blocks.sample_header(text, 2)
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.0, True])
+def test_sample_header_refuses_a_bad_seed(seed):
+    with pytest.raises(ValueError):
+        blocks.sample_header(CORNER_HEADER, seed)
+
+
+def _nominal():
+    names = ["fclk", "noise_vrms", "c1", "c2", "rz", "a1", "a2", "gbw1", "gbw2", "swing1", "swing2",
+             *blocks.SAMPLE_PARAMETERS]
+    return {name: float(index + 1) for index, name in enumerate(names)}
+
+
+def test_merge_sample_moves_only_the_sample_parameters():
+    nominal = _nominal()
+    sample = {name: -nominal[name] for name in blocks.SAMPLE_PARAMETERS}
+    merged = blocks.merge_sample(nominal, sample)
+    assert list(merged) == list(nominal)
+    for name, value in merged.items():
+        assert value == (-nominal[name] if name in blocks.SAMPLE_PARAMETERS else nominal[name])
+    assert nominal == _nominal()
+
+
+def test_sample_parameters_are_the_mismatched_ones():
+    expected = {"rin", "r2", "vos1", "vos2", "isi2", "dac_delay"}
+    expected |= {f"{group}_{unit}" for group in ("ru1", "ru2", "thr", "isi1") for unit in range(7)}
+    assert set(blocks.SAMPLE_PARAMETERS) == expected
+    assert len(blocks.SAMPLE_PARAMETERS) == len(expected)
+
+
+@pytest.mark.parametrize("change", ["missing", "extra", "nan"])
+def test_merge_sample_refuses_a_garbled_sample(change):
+    nominal = _nominal()
+    sample = {name: 1.0 for name in blocks.SAMPLE_PARAMETERS}
+    if change == "missing":
+        del sample["thr_3"]
+    elif change == "extra":
+        sample["c1"] = 1.0
+    else:
+        sample["isi1_4"] = math.nan
+    with pytest.raises(ValueError):
+        blocks.merge_sample(nominal, sample)
+
+
+def test_merge_sample_refuses_nominal_parameters_without_a_sample_parameter():
+    nominal = _nominal()
+    del nominal["vos2"]
+    with pytest.raises(ValueError):
+        blocks.merge_sample(nominal, {name: 1.0 for name in blocks.SAMPLE_PARAMETERS})
