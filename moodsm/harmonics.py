@@ -11,7 +11,7 @@ HARMONICS = 5                 # fundamental and HD2 to HD5
 MIN_PERIODS = 1.5             # a shorter record lets noise pull HD2 by several dB
 NOISE_BANDS = ((1e6, 4e6), (4e6, 8e6))
 
-Fit = collections.namedtuple("Fit", "amplitude dbc amplitudes sndr_db")
+Fit = collections.namedtuple("Fit", "amplitude dbc amplitudes sndr_db phasors")
 
 
 def _levels(levels):
@@ -56,9 +56,10 @@ def fit(levels, frequency, fclk, count=HARMONICS):
     """Least-squares fit of DC, a ramp and count harmonics of a tone to a low-passed record.
 
     levels holds one feedback level a clock (units of full scale). Returns the fundamental's
-    amplitude, each harmonic from the second on in dBc, every amplitude, and the SNDR that the
-    fit's residual gives. That SNDR counts the noise up to the filter's stop band, so it reads
-    below a full spectrum's and only serves to compare two records of the same length.
+    amplitude, each harmonic from the second on in dBc, every amplitude, the SNDR that the fit's
+    residual gives, and each harmonic's complex amplitude referred to the fundamental's phase.
+    That SNDR counts the noise up to the filter's stop band, so it reads below a full spectrum's
+    and only serves to compare two records of the same length.
     """
     return fit_segments([Segment(levels, 0.0)], frequency, fclk, count)
 
@@ -98,28 +99,34 @@ def fit_segments(segments, frequency, fclk, count=HARMONICS):
     taps = kernel(fclk)
     droop = np.array([gain(taps, harmonic * frequency, fclk) for harmonic in range(1, count + 1)])
     first = 2 * len(segments)
-    amplitudes = np.hypot(coefficients[first::2], coefficients[first + 1::2]) / droop
+    phasors = (coefficients[first::2] - 1j * coefficients[first + 1::2]) / droop
+    amplitudes = np.abs(phasors)
     if amplitudes[0] <= 0:
         raise ValueError("the record holds no tone at that frequency")
+    # harmonic k turns by -k times the fundamental's phase, so that a delay common to two records
+    # drops out of their difference
+    orders = np.arange(1, count + 1)
+    phasors = phasors * np.exp(-1j * orders * np.angle(phasors[0]))
 
     residual = values - basis @ coefficients
     distortion = residual.var() + np.sum(amplitudes[1:] ** 2) / 2
     sndr = 10 * math.log10(amplitudes[0] ** 2 / 2 / distortion) if distortion > 0 else math.inf
     with np.errstate(divide="ignore"):
         dbc = 20 * np.log10(amplitudes[1:] / amplitudes[0])
-    return Fit(float(amplitudes[0]), [float(value) for value in dbc], amplitudes, sndr)
+    return Fit(float(amplitudes[0]), [float(value) for value in dbc], amplitudes, sndr, phasors)
 
 
 def largest_gap_dbc(first, second, orders=None):
-    """Largest difference of two fits' harmonic amplitudes, relative to the first's fundamental,
-    in dBc: the size of a harmonic that one record has and the other lacks. orders, when given,
-    limits it to those harmonics (2 for HD2)."""
+    """Largest magnitude of the difference of two fits' complex harmonic amplitudes, each referred
+    to its own fundamental's phase, relative to the first's fundamental, in dBc. It is the size of
+    a harmonic that one record has and the other lacks, and a harmonic of the same size and
+    opposite sign counts twice. orders, when given, limits it to those harmonics (2 for HD2)."""
     if len(first.amplitudes) != len(second.amplitudes):
         raise ValueError("the fits hold different numbers of harmonics")
     chosen = range(2, len(first.amplitudes) + 1) if orders is None else list(orders)
     if not chosen or any(not 2 <= order <= len(first.amplitudes) for order in chosen):
         raise ValueError("the orders must be harmonics that both fits hold")
-    gap = max(abs(first.amplitudes[order - 1] - second.amplitudes[order - 1]) for order in chosen)
+    gap = max(abs(first.phasors[order - 1] - second.phasors[order - 1]) for order in chosen)
     return 20 * math.log10(gap / first.amplitude) if gap > 0 else -math.inf
 
 

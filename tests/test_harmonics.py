@@ -14,13 +14,15 @@ SEGMENT = 576
 BAND = 125e3
 
 
-def record(dbc=(), phase=0.4, noise=0.0, seed=3, points=POINTS, start=0.0):
+def record(dbc=(), phase=0.4, noise=0.0, seed=3, points=POINTS, start=0.0, turns=()):
     """A tone with harmonics at the given levels (HD2 first) and second-order shaped noise, from
-    start clock periods on the tone's time axis."""
+    start clock periods on the tone's time axis. turns adds its angles to the harmonics' phases
+    (HD2 first)."""
     index = np.arange(points) + start
     values = 0.01 + 2e-5 * index + AMPLITUDE * np.sin(2 * np.pi * TONE / FCLK * index + phase)
     for order, level in enumerate(dbc, 2):
-        values += AMPLITUDE * 10 ** (level / 20) * np.cos(2 * np.pi * order * TONE / FCLK * index + order * phase)
+        turn = turns[order - 2] if order - 2 < len(turns) else 0.0
+        values += AMPLITUDE * 10 ** (level / 20) * np.cos(2 * np.pi * order * TONE / FCLK * index + order * phase + turn)
     if noise:
         white = np.random.default_rng(seed).normal(0.0, noise, points + 2)
         values += np.diff(white, 2)
@@ -121,6 +123,56 @@ def test_gap_is_the_harmonic_that_one_record_lacks():
     assert harmonics.largest_gap_dbc(distorted, plain) == pytest.approx(expected, abs=0.05)
     assert harmonics.largest_gap_dbc(plain, distorted) == pytest.approx(expected, abs=0.05)
     assert harmonics.largest_gap_dbc(plain, plain) == -math.inf
+
+
+@pytest.mark.parametrize("order", [2, 3])
+def test_gap_of_a_harmonic_of_opposite_sign_is_twice_its_size(order):
+    levels = [-110.0] * 3
+    levels[order - 2] = -80.0
+    turned = [0.0] * 3
+    turned[order - 2] = math.pi
+    plain, inverted = harmonics.fit(record(levels), TONE, FCLK), harmonics.fit(record(levels, turns=turned), TONE, FCLK)
+    assert inverted.dbc[order - 2] == pytest.approx(plain.dbc[order - 2], abs=0.01)
+    assert harmonics.largest_gap_dbc(plain, inverted) == pytest.approx(-80.0 + 20 * math.log10(2), abs=0.05)
+    assert harmonics.largest_gap_dbc(inverted, plain) == pytest.approx(-80.0 + 20 * math.log10(2), abs=0.05)
+
+
+def test_gap_of_a_quarter_turn():
+    plain = harmonics.fit(record((-80.0,)), TONE, FCLK)
+    turned = harmonics.fit(record((-80.0,), turns=(math.pi / 2,)), TONE, FCLK)
+    assert harmonics.largest_gap_dbc(plain, turned) == pytest.approx(-80.0 + 10 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((-80.0,), (-86.0,), 20 * math.log10(10 ** -4 - 10 ** -4.3)),
+    ((-86.0,), (-80.0,), 20 * math.log10(10 ** -4 - 10 ** -4.3)),
+])
+def test_gap_of_unequal_harmonics_in_both_orders(first, second, expected):
+    same = harmonics.largest_gap_dbc(harmonics.fit(record(first), TONE, FCLK), harmonics.fit(record(second), TONE, FCLK))
+    opposite = harmonics.largest_gap_dbc(harmonics.fit(record(first), TONE, FCLK),
+                                         harmonics.fit(record(second, turns=(math.pi,)), TONE, FCLK))
+    assert same == pytest.approx(expected, abs=0.05)
+    assert opposite == pytest.approx(20 * math.log10(10 ** -4 + 10 ** -4.3), abs=0.05)
+
+
+@pytest.mark.parametrize("delay", [1.0, 37.3, HALF / 3])
+def test_a_delay_common_to_tone_and_harmonics_is_no_gap(delay):
+    # the fit is told that both start at 0, so only the referred phases can take the delay out
+    levels = (-80.0, -90.0, -95.0)
+    plain = harmonics.fit(record(levels), TONE, FCLK)
+    delayed = harmonics.fit(record(levels, start=delay), TONE, FCLK)
+    assert harmonics.largest_gap_dbc(plain, delayed) < -130
+    late_halves = [harmonics.Segment(record(levels, points=SEGMENT, start=start + delay), start) for start in (0.0, HALF)]
+    assert harmonics.largest_gap_dbc(harmonics.fit_segments(halves(levels), TONE, FCLK),
+                                     harmonics.fit_segments(late_halves, TONE, FCLK)) < -130
+
+
+def test_a_record_of_opposite_sign_has_an_even_gap_and_no_odd_one():
+    levels = (-80.0, -80.0)
+    plain = harmonics.fit(record(levels), TONE, FCLK)
+    negated = harmonics.fit(-record(levels), TONE, FCLK)
+    assert harmonics.largest_gap_dbc(plain, negated, orders=(2,)) == pytest.approx(-80.0 + 20 * math.log10(2), abs=0.05)
+    assert harmonics.largest_gap_dbc(plain, negated, orders=(3,)) < -130
 
 
 def test_gap_refuses_fits_of_different_orders():
