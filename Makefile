@@ -95,6 +95,22 @@ harmonics-corners: netlist logic model layout
 harmonics-case:
 	$(PYTHON) tools/record_harmonics_case.py $(HARMONICS_DIR)
 
+# A DAC cell variant with a known imbalance (VARIANT=tests/cases/NAME.patch) is built and run at tt
+# in a copy of the tree outside the repository, and recorded as tests/cases/harmonics_variant_tt.json
+# with the name of its patch. The model must follow it, since the variant makes the harmonic that
+# the DAC edge charge in the model stands for.
+VARIANT_DIR ?= /tmp/moodsm-harmonics-variant
+
+.PHONY: harmonics-variant
+harmonics-variant:
+	@test -n "$(VARIANT)" || { echo "give the cell variant as VARIANT=tests/cases/NAME.patch"; exit 1; }
+	$(PYTHON) tools/record_harmonics_case.py --copy $(VARIANT) $(VARIANT_DIR)
+	$(MAKE) -C $(VARIANT_DIR) netlist logic model layout
+	cd $(VARIANT_DIR) && signoff sim sweeps/harmonics.toml harmonics --corner tt --out build/harmonics-run \
+	  > build/harmonics-run.log 2>&1 || { tail -20 build/harmonics-run.log; exit 1; }
+	$(PYTHON) tools/spectrum_table.py $(VARIANT_DIR)/build/harmonics-run --bench harmonics
+	$(PYTHON) tools/record_harmonics_case.py --variant $(VARIANT) $(VARIANT_DIR)/build/harmonics-run
+
 # Long transistor spectra at tt, ss and ff beside the model (doc/harmonics.md). The sweep goes on
 # past a failed corner, and the table shows it.
 SPECTRUM_DIR ?= build/spectrum
@@ -146,8 +162,8 @@ signoff: netlist logic model layout
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
 	done
-	@echo "== harmonics: the recorded transistor runs of make harmonics-corners beside the model's"
-	$(PYTHON) tools/harmonics_cases.py build/signoff/moodsm/spec/sine/tt/cells.spice
+	@echo "== harmonics: the recorded transistor runs of make harmonics-corners and harmonics-variant beside the model's"
+	$(PYTHON) tools/harmonics_cases.py build/signoff/moodsm/spec
 
 clean:
 	rm -rf build

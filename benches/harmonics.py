@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from moodsm import blocks, harmonics, measure, model, run, spectrum, timing, waves  # noqa: E402
+from moodsm import agreement, blocks, harmonics, measure, model, run, spectrum, timing, waves  # noqa: E402
 
 SETTLE = 64
 TONE_BIN, TONE_POINTS = 7, 4096      # 27.34 kHz at 16 MHz, coherent in the long record
@@ -33,6 +33,7 @@ DECK = """* moodsm harmonics bench: -3 dBFS at {frequency} Hz, {cycles} cycles
 
 .control
 set num_threads=1
+version -s
 save v(dout2) v(dout1) v(dout0)
 tran 2n {stop} 0 4n
 set wr_singlescale
@@ -45,6 +46,9 @@ wrdata {name}.data v(dout2) v(dout1) v(dout0)
 
 def transistor_deck(env, folder, frequency, cycles, name, sign=1):
     fclk = float(env["fclk"])
+    # the rotation logic's sources go beside the decks, for the digest of a recorded case
+    for source in agreement.LOGIC:
+        run.localise(source, folder)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(
         header=env["header"], netlist=env["netlist"], modulator=run.localise("netlist/moodsm.spice", folder),

@@ -2,10 +2,10 @@ import pytest
 
 from moodsm import agreement
 
-# The model held to the recorded runs of `make harmonics-corners` (tests/cases/harmonics_*.json,
-# tools/record_harmonics_case.py). This runs the model binary that `make model` builds. Whether
-# the runs are of the circuit that CI signs off is checked after signoff run, by
-# tools/harmonics_cases.py.
+# The model held to the recorded runs of `make harmonics-corners` and `make harmonics-variant`
+# (tests/cases/harmonics_*.json, tools/record_harmonics_case.py). This runs the model binary that
+# `make model` builds. Whether the runs are of the circuit that CI signs off is checked after
+# signoff run, by tools/harmonics_cases.py.
 
 # Listed on signoff/pending (model-noise-shaping-ff): at ff the model's shaped noise parts from the
 # transistors' by 2.82 dB.
@@ -39,3 +39,15 @@ def test_model_noise_shaping_follows_the_recorded_transistor_run(comparisons, co
     gap = comparisons[corner].ntf_gap_db
     assert gap <= agreement.NTF_GAP_DB, (
         f"the model's noise shaping parts from the recorded transistor run by {gap:.2f} dB at {corner}")
+
+
+# The variant's DAC cell has unequal edges on purpose, so its harmonics are held to no limit; only
+# the model's complex harmonic gap to it is.
+def test_model_harmonics_follow_the_recorded_variant_run(tmp_path):
+    path = agreement.variant_case_path()
+    if not path.is_file():
+        pytest.fail(f"no recorded variant case: {path.name} is missing (make harmonics-variant)", pytrace=False)
+    case = agreement.load_variant()
+    gap = agreement.compare(case, tmp_path).harmonic_gap_dbc
+    assert gap <= agreement.HARMONIC_GAP_DBC, (
+        f"the model's harmonics part from the recorded variant run by {gap:.2f} dBc ({case['variant']})")

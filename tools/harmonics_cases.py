@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
-"""Prints the recorded transistor harmonics at tt, ss and ff beside the model's, and checks that
-the recorded runs are of the circuit that CI signs off.
+"""Prints the recorded transistor harmonics beside the model's, and checks that each recorded run
+is of the circuit that CI signs off.
 
-Usage: tools/harmonics_cases.py CELLS_SPICE
+Usage: tools/harmonics_cases.py SPEC_FOLDER     (build/signoff/moodsm/spec after signoff run)
 
-CELLS_SPICE is the cells file that signoff assembled for a bench of the CI run (the cells do not
-change with the corner). The model is rerun on each case's parameters and stimulus
-(moodsm/agreement.py); the transistor figures are the recorded run's. Exits 1 when a case is
-missing or its digest differs from this circuit's, so that a changed circuit is not judged by an
-old run; the limits themselves are held by tests/test_model_agreement.py.
+The current digest of a corner is taken from CI's own run of the model bench at that corner (its
+cells file and header), this tree's modulator, rig, logic and harmonics deck, and the installed
+ngspice. The variant case is checked against the same circuit with its patch applied to the
+cells. Exits 1 when a case is missing or its digest differs, and names the parts that differ; the
+limits themselves are held by tests/test_model_agreement.py.
 """
 import pathlib
-import runpy
 import sys
 import tempfile
 
@@ -20,39 +19,64 @@ sys.path.insert(0, str(ROOT))
 from moodsm import agreement  # noqa: E402
 
 
+def current_digest(spec, corner, version, patch=None):
+    folder = spec / "model" / corner
+    cells = (folder / "cells.spice").read_text()
+    if patch is not None:
+        cells = agreement.variant_cells(cells, patch)
+    return agreement.tree_digest(cells, folder / "header.spice", version)
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit(__doc__)
-    cells = pathlib.Path(sys.argv[1])
-    if not cells.is_file():
-        raise SystemExit(f"{cells} is missing")
-    deck = runpy.run_path(str(ROOT / "benches/harmonics.py"))["DECK"]
-    current = agreement.digest(cells.read_text(), deck)
-    results, stale = {}, []
-    with tempfile.TemporaryDirectory() as folder:
-        for corner in agreement.CORNERS:
-            case = agreement.load(agreement.case_path(corner))
-            if case["digest"] != current:
-                stale.append(corner)
-            results[corner] = agreement.compare(case, pathlib.Path(folder))
+    spec = pathlib.Path(sys.argv[1])
+    for corner in agreement.CORNERS:
+        for name in ("cells.spice", "header.spice"):
+            if not (spec / "model" / corner / name).is_file():
+                raise SystemExit(f"{spec / 'model' / corner / name} is missing; run signoff run first")
+    version = agreement.installed_version()
 
-    print("| Figure | " + " | ".join(f"{corner} transistors | {corner} model" for corner in agreement.CORNERS) + " |")
-    print("|---|" + "---|---|" * len(agreement.CORNERS))
+    cases = [(corner, agreement.case_path(corner)) for corner in agreement.CORNERS]
+    cases.append((f"{agreement.VARIANT_CORNER} variant", agreement.variant_case_path()))
+    results, problems = {}, []
+    with tempfile.TemporaryDirectory() as folder:
+        for label, path in cases:
+            if not path.is_file():
+                missing = "no recorded variant case" if path == agreement.variant_case_path() else "no recorded case"
+                problems.append(f"{label}: {missing} ({path.relative_to(ROOT)})")
+                continue
+            case = agreement.load_variant() if path == agreement.variant_case_path() else agreement.load(path)
+            try:
+                current = current_digest(spec, case["corner"], version, case.get("variant"))
+            except (OSError, ValueError) as error:
+                problems.append(f"{label}: the digest of the current circuit can't be taken: {error}")
+            else:
+                differing = agreement.differing_parts(case["digest"], current)
+                if differing:
+                    problems.append(f"{label}: {path.relative_to(ROOT)} is not of this circuit; it differs in "
+                                    + ", ".join(differing))
+            results[label] = agreement.compare(case, pathlib.Path(folder))
+
+    labels = list(results)
+    print("| Figure | " + " | ".join(f"{label} transistors | {label} model" for label in labels) + " |")
+    print("|---|" + "---|---|" * len(labels))
     for order in range(2, 6):
-        cells_text = [f"{fit.dbc[order - 2]:.1f}" for corner in agreement.CORNERS for fit in results[corner].fits]
-        print(f"| HD{order} (dBc) | " + " | ".join(cells_text) + " |")
+        row = [f"{fit.dbc[order - 2]:.1f}" for label in labels for fit in results[label].fits]
+        print(f"| HD{order} (dBc) | " + " | ".join(row) + " |")
     for index, band in enumerate(("1 to 4 MHz", "4 to 8 MHz")):
-        cells_text = [f"{bands[index]:.2f}" for corner in agreement.CORNERS for bands in results[corner].bands]
-        print(f"| Noise {band} (dB) | " + " | ".join(cells_text) + " |")
-    gaps = [text for corner in agreement.CORNERS for text in
-            (f"{results[corner].harmonic_gap_dbc:.1f} / {results[corner].ntf_gap_db:.2f}", "")]
-    print("| In-band harmonic gap (dBc) / noise gap (dB) | " + " | ".join(gaps) + " |")
-    print(f"limits: HD2 and HD3 <= {agreement.HARMONIC_DBC:g} dBc, harmonic gap <= {agreement.HARMONIC_GAP_DBC:g} "
-          f"dBc, noise gap <= {agreement.NTF_GAP_DB:g} dB (tests/test_model_agreement.py)")
-    if stale:
-        raise SystemExit(f"the recorded harmonics runs at {', '.join(stale)} are not of this circuit; "
-                         "rerun make harmonics-corners and make harmonics-case")
-    print("the recorded runs are of this circuit (digest " + current[:16] + ")")
+        row = [f"{bands[index]:.2f}" for label in labels for bands in results[label].bands]
+        print(f"| Noise {band} (dB) | " + " | ".join(row) + " |")
+    gaps = [text for label in labels for text in
+            (f"{results[label].harmonic_gap_dbc:.1f} / {results[label].ntf_gap_db:.2f}", "")]
+    print("| In-band complex harmonic gap (dBc) / noise gap (dB) | " + " | ".join(gaps) + " |")
+    print(f"limits: HD2 and HD3 <= {agreement.HARMONIC_DBC:g} dBc (not the variant), harmonic gap <= "
+          f"{agreement.HARMONIC_GAP_DBC:g} dBc, noise gap <= {agreement.NTF_GAP_DB:g} dB (tests/test_model_agreement.py)")
+    print(f"simulator: {version}")
+    if problems:
+        raise SystemExit("\n".join(problems) + "\nrecord the cases again (make harmonics-corners harmonics-case, "
+                         "make harmonics-variant)")
+    print("every recorded run is of this circuit")
 
 
 if __name__ == "__main__":
