@@ -65,13 +65,28 @@ def load_variant():
     return case
 
 
+def cards(text):
+    """A SPICE text's cards in one form: continuation lines joined, comments and blank lines
+    dropped, in lower case with single spaces, and .ends without its name. signoff writes the
+    cells of its cells file in this form's equal, not as xschem wrote them."""
+    joined = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and joined:
+            joined[-1] += " " + " ".join(words)[1:].strip()
+        else:
+            joined.append(" ".join(words))
+    joined = [" ".join(card.lower().split()) for card in joined]
+    return [".ends" if card.startswith(".ends ") else card for card in joined]
+
+
 def _split(text):
-    """A SPICE text's lines other than comments and blanks, and its subcircuits, each one text."""
-    lines = [line.rstrip() for line in text.splitlines()]
-    lines = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    """A SPICE text's cards outside subcircuits, and its subcircuits, each one text."""
     rest, subcircuits, inside = [], [], None
-    for line in lines:
-        word = line.split()[0].lower()
+    for line in cards(text):
+        word = line.split()[0]
         if word == ".subckt":
             inside = [line]
         elif inside is not None:
@@ -87,8 +102,8 @@ def _split(text):
 
 
 def netlist_text(text):
-    """A SPICE text without its comment and blank lines, which carry titles and no circuit, and
-    with its subcircuits in name order, since benches list their cells in different orders."""
+    """A SPICE text's cards(), with its subcircuits in name order, since benches list their cells
+    in different orders."""
     rest, subcircuits = _split(text)
     return "\n".join(rest + sorted(subcircuits))
 

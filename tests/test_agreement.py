@@ -24,6 +24,15 @@ def test_netlist_text_drops_comments_and_orders_subcircuits():
     assert agreement.netlist_text(CELLS) == agreement.netlist_text(reordered)
 
 
+def test_netlist_text_of_a_cell_as_xschem_and_as_signoff_write_it():
+    xschem = ("** sch_path: /work/cells/b.sch\n.subckt b x y\n*.PININFO x:B y:B\nXM1 x y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1\n"
+              "+ nf=1   m=1\n.ends\n")
+    signoff = "* b\n.subckt b x y\nXM1 x y 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1\n.ends b\n"
+    assert agreement.netlist_text(xschem) == agreement.netlist_text(signoff)
+    assert agreement.netlist_text(xschem) != agreement.netlist_text(signoff.replace("w=1", "w=2"))
+    assert agreement.netlist_text(xschem) != agreement.netlist_text(signoff.replace("nf=1 m=1", "nf=1"))
+
+
 def test_netlist_text_refuses_an_open_subcircuit():
     with pytest.raises(ValueError):
         agreement.netlist_text(".subckt a x y\nC1 x y 1p\n")

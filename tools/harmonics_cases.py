@@ -21,6 +21,9 @@ from moodsm import agreement  # noqa: E402
 
 def current_digest(spec, corner, version, patch=None):
     folder = spec / "model" / corner
+    for name in ("cells.spice", "header.spice"):
+        if not (folder / name).is_file():
+            raise ValueError(f"{folder / name} is missing (signoff run makes it)")
     cells = (folder / "cells.spice").read_text()
     if patch is not None:
         cells = agreement.variant_cells(cells, patch)
@@ -31,10 +34,6 @@ def main():
     if len(sys.argv) != 2:
         raise SystemExit(__doc__)
     spec = pathlib.Path(sys.argv[1])
-    for corner in agreement.CORNERS:
-        for name in ("cells.spice", "header.spice"):
-            if not (spec / "model" / corner / name).is_file():
-                raise SystemExit(f"{spec / 'model' / corner / name} is missing; run signoff run first")
     version = agreement.installed_version()
 
     cases = [(corner, agreement.case_path(corner)) for corner in agreement.CORNERS]
@@ -53,7 +52,10 @@ def main():
                 problems.append(f"{label}: the digest of the current circuit can't be taken: {error}")
             else:
                 differing = agreement.differing_parts(case["digest"], current)
-                if differing:
+                if not isinstance(case["digest"], dict):
+                    problems.append(f"{label}: {path.relative_to(ROOT)} holds a digest of an older form, which can't "
+                                    "be of this circuit")
+                elif differing:
                     problems.append(f"{label}: {path.relative_to(ROOT)} is not of this circuit; it differs in "
                                     + ", ".join(differing))
             results[label] = agreement.compare(case, pathlib.Path(folder))
