@@ -223,28 +223,27 @@ def digest(folder, version):
     version, which is kept as printed. The decks are taken as run, and each file that they
     include must be one of the folder's own, so that every part of the circuit is hashed here."""
     folder = pathlib.Path(folder)
-    decks = []
-    for name, _ in HALVES:
-        text = local_paths(_read(folder / f"{name}.sp"))
+    decks = [f"{half}.sp" for half, _ in HALVES]
+    texts = {name: local_paths(_read(folder / name)) for name in decks + [*MODULATOR, "cells.spice"]}
+    for name, text in texts.items():
         for line in text.splitlines():
             found = _included(line)
-            if found and (found[1] or found[0] not in INCLUDED):
-                raise ValueError(f"{name}.sp includes {found[0]}, which the digest does not cover")
-        decks.append(netlist_text(text))
-    modulator = [netlist_text(local_paths(_read(folder / name))) for name in MODULATOR]
+            if found and (name not in decks or found[1] or found[0] not in INCLUDED):
+                raise ValueError(f"{name} includes {found[0]}, which the digest does not cover")
+    modulator = [netlist_text(texts[name]) for name in MODULATOR]
     modulator += [_read(folder / pathlib.Path(source).name) for source in LOGIC]
     return {
-        "cells": _sha([netlist_text(_read(folder / "cells.spice"))]),
+        "cells": _sha([netlist_text(texts["cells.spice"])]),
         "header": _sha(header_cards(folder / "header.spice")),
         "kit files": _sha(kit_files(folder / "header.spice")),
         "modulator": _sha(modulator),
-        "decks": _sha(decks),
+        "decks": _sha([netlist_text(texts[name]) for name in decks]),
         "version": version,
     }
 
 
 def run_digest(folder):
-    """digest() of a finished run folder, with the version that its logs printed."""
+    """digest() of a run folder, with the version that its logs printed."""
     return digest(folder, run_version(pathlib.Path(folder)))
 
 

@@ -158,10 +158,13 @@ def test_digest_reads_only_the_section_that_a_library_line_names(tmp_path):
     lambda run: (run / "dwa.sv").unlink(),
     lambda run: (run / "cells.spice").unlink(),
     lambda run: (run / "half_plain.sp").write_text((run / "half_plain.sp").read_text() + ".include /opt/extra/more.spice\n"),
+    lambda run: (run / "rig.spice").write_text((run / "rig.spice").read_text() + '.include "sources.spice"\n'),
+    lambda run: (run / "cells.spice").write_text('.include "/opt/cells/given.spice"\n' + CELLS),
     lambda run: (run / "header.spice").write_text(".temp 27\n"),
     lambda run: (run / "header.spice").write_text(".include /nonexistent/models.spice\n.temp 27\n"),
     lambda run: (run / "header.spice").write_text('.lib "/nonexistent/passives.lib" typical\n'),
-], ids=["no log", "no version", "two versions", "no logic", "no cells", "another include", "no kit", "missing kit file",
+], ids=["no log", "no version", "two versions", "no logic", "no cells", "another include", "rig include",
+        "cells include", "no kit", "missing kit file",
         "missing library"])
 def test_digest_refuses_an_incomplete_run(tmp_path, spoil):
     run = run_folder(tmp_path / "run", kit(tmp_path / "kit"))

@@ -29,6 +29,11 @@ COPY_MARK = ".harmonics-variant"      # a folder holding this file was made by -
 
 
 def record(folder, corner, target, written_by, variant=None):
+    written = [f"{kind}_{name}.{suffix}" for name, _ in agreement.HALVES
+               for kind, suffix in (("model", "params"), ("transistor", "txt"))]
+    missing = [name for name in written if not (folder / name).is_file()]
+    if missing:
+        raise SystemExit(f"{folder}: the run did not finish ({', '.join(missing)} missing)")
     params = model.read_params(folder / "model_half_plain.params")
     inverted = model.read_params(folder / "model_half_inverted.params")
     if float(inverted["u_amp"]) != -float(params["u_amp"]):
