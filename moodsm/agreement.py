@@ -297,7 +297,8 @@ def variant_patch(name, cases=CASES):
         raise ValueError(f"{name} changes no file")
     outside = sorted(path for path in changed if not re.fullmatch(r"cells/[\w.-]+\.(sch|sym)", path))
     if outside:
-        raise ValueError(f"{name} changes {', '.join(outside)}; a cell variant changes schematics and symbols in cells/ only")
+        raise ValueError(f"{name} changes {', '.join(outside)}; a cell variant changes schematics and symbols "
+                         "in cells/ only")
     return path
 
 
@@ -341,7 +342,8 @@ def variant_cells(cells, patch):
         apply_variant(patch, tree)
         done = subprocess.run(["make", "--no-print-directory", "netlist"], cwd=tree, capture_output=True, text=True)
         if done.returncode != 0:
-            raise ValueError(f"make netlist failed on the variant {patch.name}: {(done.stdout + done.stderr).strip()[-800:]}")
+            output = (done.stdout + done.stderr).strip()
+            raise ValueError(f"make netlist failed on the variant {patch.name}: {output[-800:]}")
         patched = {path.stem: path.read_text() for path in (tree / "build/netlist").glob("*.spice")}
         plain = {}
         for cell in patched:

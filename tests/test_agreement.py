@@ -25,8 +25,8 @@ def test_netlist_text_drops_comments_and_orders_subcircuits():
 
 
 def test_netlist_text_of_a_cell_as_xschem_and_as_signoff_write_it():
-    xschem = ("** sch_path: /work/cells/b.sch\n.subckt b x y\n*.PININFO x:B y:B\nXM1 x y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1\n"
-              "+ nf=1   m=1\n.ends\n")
+    xschem = ("** sch_path: /work/cells/b.sch\n.subckt b x y\n*.PININFO x:B y:B\n"
+              "XM1 x y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1\n+ nf=1   m=1\n.ends\n")
     signoff = "* b\n.subckt b x y\nXM1 x y 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1\n.ends b\n"
     assert agreement.netlist_text(xschem) == agreement.netlist_text(signoff)
     assert agreement.netlist_text(xschem) != agreement.netlist_text(signoff.replace("w=1", "w=2"))
@@ -71,7 +71,8 @@ def kit(folder, threshold="0.5"):
     (folder / "models.spice").write_text('.include "inner/fet.spice"\n.lib "passives.lib" typical\n')
     (folder / "inner").mkdir()
     (folder / "inner/fet.spice").write_text(f".model nch nmos level=1 vto={threshold}\n")
-    (folder / "passives.lib").write_text(".lib typical\n.include res.spice\n.endl typical\n.lib slow\n.include gone.spice\n.endl slow\n")
+    (folder / "passives.lib").write_text(".lib typical\n.include res.spice\n.endl typical\n"
+                                         ".lib slow\n.include gone.spice\n.endl slow\n")
     (folder / "res.spice").write_text(".param rsheet=48\n")
     return folder
 
@@ -84,7 +85,8 @@ def run_folder(folder, models, temp="27", version="ngspice-45", cells=CELLS):
     for name, sign in agreement.HALVES:
         BENCH["transistor_deck"](env, folder, BENCH["TONE_BIN"] * 16e6 / BENCH["TONE_POINTS"],
                                  BENCH["SETTLE"] + BENCH["HALF_RECORD"], name, sign)
-        (folder / f"{name}.log").write_text(f"Circuit: * moodsm harmonics bench\n******\n** {version}\n** Please get your ngspice manual\n")
+        (folder / f"{name}.log").write_text(f"Circuit: * moodsm harmonics bench\n******\n** {version}\n"
+                                            "** Please get your ngspice manual\n")
     return folder
 
 
@@ -157,7 +159,7 @@ def test_digest_reads_only_the_section_that_a_library_line_names(tmp_path):
     lambda run: (run / "half_inverted.log").write_text("** ngspice-44\n"),
     lambda run: (run / "dwa.sv").unlink(),
     lambda run: (run / "cells.spice").unlink(),
-    lambda run: (run / "half_plain.sp").write_text((run / "half_plain.sp").read_text() + ".include /opt/extra/more.spice\n"),
+    lambda run: (run / "half_plain.sp").write_text((run / "half_plain.sp").read_text() + ".include /opt/more.spice\n"),
     lambda run: (run / "rig.spice").write_text((run / "rig.spice").read_text() + '.include "sources.spice"\n'),
     lambda run: (run / "cells.spice").write_text('.include "/opt/cells/given.spice"\n' + CELLS),
     lambda run: (run / "header.spice").write_text(".temp 27\n"),
@@ -223,7 +225,7 @@ def test_variant_patch_checks(tmp_path, text, good):
 
 
 def test_variant_patch_must_lie_in_the_cases(tmp_path):
-    (tmp_path / "variant.patch").write_text("Deliberate cell variant for a recorded case.\n\n" + BODY.format(path="cells/dacsw.sch"))
+    (tmp_path / "variant.patch").write_text("Deliberate cell variant.\n\n" + BODY.format(path="cells/dacsw.sch"))
     with pytest.raises(ValueError):
         agreement.variant_patch(tmp_path / "variant.patch")
 
@@ -242,7 +244,8 @@ def edge_charge_case(folder, charge):
     for half in case["halves"]:
         record, _ = agreement.model.run({**params, "u_amp": half["sign"] * abs(float(params["u_amp"]))}, folder,
                                         f"edge_{half['name']}")
-        halves.append({**half, "codes": [int(code) for code in record.codes[agreement.model.RESET_CYCLES + case["settle"]:]]})
+        codes = record.codes[agreement.model.RESET_CYCLES + case["settle"]:]
+        halves.append({**half, "codes": [int(code) for code in codes]})
     return {**case, "params": params, "halves": halves}
 
 

@@ -22,7 +22,8 @@ def record(dbc=(), phase=0.4, noise=0.0, seed=3, points=POINTS, start=0.0, turns
     values = 0.01 + 2e-5 * index + AMPLITUDE * np.sin(2 * np.pi * TONE / FCLK * index + phase)
     for order, level in enumerate(dbc, 2):
         turn = turns[order - 2] if order - 2 < len(turns) else 0.0
-        values += AMPLITUDE * 10 ** (level / 20) * np.cos(2 * np.pi * order * TONE / FCLK * index + order * phase + turn)
+        angle = 2 * np.pi * order * TONE / FCLK * index + order * phase + turn
+        values += AMPLITUDE * 10 ** (level / 20) * np.cos(angle)
     if noise:
         white = np.random.default_rng(seed).normal(0.0, noise, points + 2)
         values += np.diff(white, 2)
@@ -148,9 +149,9 @@ def test_gap_of_a_quarter_turn():
     ((-86.0,), (-80.0,), 20 * math.log10(10 ** -4 - 10 ** -4.3)),
 ])
 def test_gap_of_unequal_harmonics_in_both_orders(first, second, expected):
-    same = harmonics.largest_gap_dbc(harmonics.fit(record(first), TONE, FCLK), harmonics.fit(record(second), TONE, FCLK))
-    opposite = harmonics.largest_gap_dbc(harmonics.fit(record(first), TONE, FCLK),
-                                         harmonics.fit(record(second, turns=(math.pi,)), TONE, FCLK))
+    fitted = harmonics.fit(record(first), TONE, FCLK)
+    same = harmonics.largest_gap_dbc(fitted, harmonics.fit(record(second), TONE, FCLK))
+    opposite = harmonics.largest_gap_dbc(fitted, harmonics.fit(record(second, turns=(math.pi,)), TONE, FCLK))
     assert same == pytest.approx(expected, abs=0.05)
     assert opposite == pytest.approx(20 * math.log10(10 ** -4 + 10 ** -4.3), abs=0.05)
 
@@ -162,7 +163,8 @@ def test_a_delay_common_to_tone_and_harmonics_is_no_gap(delay):
     plain = harmonics.fit(record(levels), TONE, FCLK)
     delayed = harmonics.fit(record(levels, start=delay), TONE, FCLK)
     assert harmonics.largest_gap_dbc(plain, delayed) < -130
-    late_halves = [harmonics.Segment(record(levels, points=SEGMENT, start=start + delay), start) for start in (0.0, HALF)]
+    late_halves = [harmonics.Segment(record(levels, points=SEGMENT, start=start + delay), start)
+                   for start in (0.0, HALF)]
     assert harmonics.largest_gap_dbc(harmonics.fit_segments(halves(levels), TONE, FCLK),
                                      harmonics.fit_segments(late_halves, TONE, FCLK)) < -130
 

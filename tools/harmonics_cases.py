@@ -73,7 +73,8 @@ def main():
             (f"{results[label].harmonic_gap_dbc:.1f} / {results[label].ntf_gap_db:.2f}", "")]
     print("| In-band complex harmonic gap (dBc) / noise gap (dB) | " + " | ".join(gaps) + " |")
     print(f"limits: HD2 and HD3 <= {agreement.HARMONIC_DBC:g} dBc (not the variant), harmonic gap <= "
-          f"{agreement.HARMONIC_GAP_DBC:g} dBc, noise gap <= {agreement.NTF_GAP_DB:g} dB (tests/test_model_agreement.py)")
+          f"{agreement.HARMONIC_GAP_DBC:g} dBc, noise gap <= {agreement.NTF_GAP_DB:g} dB "
+          "(tests/test_model_agreement.py)")
     print(f"simulator: {version}")
     if problems:
         raise SystemExit("\n".join(problems) + "\nrecord the cases again (make harmonics-corners harmonics-case, "

@@ -45,11 +45,13 @@ def record(folder, corner, target, written_by, variant=None):
     halves = [{"name": name, "sign": sign,
                "codes": [int(line) for line in (folder / f"transistor_{name}.txt").read_text().split()]}
               for name, sign in agreement.HALVES]
-    case = {"written_by": written_by, "corner": corner, "settle": 64, "digest": digest, "params": params, "halves": halves}
+    case = {"written_by": written_by, "corner": corner, "settle": 64, "digest": digest, "params": params,
+            "halves": halves}
     if variant is not None:
         case["variant"] = variant
     target.write_text(json.dumps(case, indent=1) + "\n")
-    print(f"wrote {target.relative_to(ROOT)}: " + ", ".join(f"{len(half['codes'])} codes {half['name']}" for half in halves))
+    counts = ", ".join(f"{len(half['codes'])} codes {half['name']}" for half in halves)
+    print(f"wrote {target.relative_to(ROOT)}: {counts}")
 
 
 def corners(run):
