@@ -95,6 +95,15 @@ harmonics-corners: netlist logic model layout
 harmonics-case:
 	$(PYTHON) tools/record_harmonics_case.py $(HARMONICS_DIR)
 
+# The harmonics bench at tt with the selects' rising edges 25 ps late, and with a tighter solver,
+# each in a folder of its own beside the harmonics-corners run (doc/harmonics.md)
+.PHONY: harmonics-skew harmonics-tight
+harmonics-skew harmonics-tight: harmonics-%: netlist logic model layout
+	@mkdir -p build
+	signoff sim sweeps/harmonics.toml harmonics_$* --corner tt -j 1 --out build/harmonics-$* \
+	  > build/harmonics-$*.log 2>&1; status=$$?; \
+	  $(PYTHON) tools/spectrum_table.py build/harmonics-$* --bench harmonics_$*; exit $$status
+
 # A DAC cell variant with a known imbalance (VARIANT=tests/cases/NAME.patch) is built and run at tt
 # in a copy of the tree outside the repository, and recorded as tests/cases/harmonics_variant_tt.json
 # with the name of its patch. The model must follow it, since the variant makes the harmonic that
@@ -133,7 +142,7 @@ CROSSED_DIR     ?= build/crossed
 CROSSED_JOBS    ?= 2
 CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_hot ff_lowvdd \
                    ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
-CROSSED_BENCHES := comparator ladder clkgen dacsw startup stab1 stab2 noise kick
+CROSSED_BENCHES := comparator ladder clkgen dacsw dac_edge startup stab1 stab2 noise kick
 CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=$(CROSSED_DIR)/$(bench).%.log))
 
 .PHONY: crossed

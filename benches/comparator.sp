@@ -30,7 +30,7 @@ vclock clock_source 0 pulse(0 {vdd} {edge} 0.5n 0.5n {period/2-0.5n} {period})
 .subckt flash vdd vss vrefp vrefn clock_source d0 d1 d2 d3 d4 d5 d6 wave clk t0 t1 t2 t3 t4 t5 t6
 + q0 q1 q2 q3 q4 q5 q6
 rclock clock_source clk 50
-xclock clk ckc ckl vdd vss clkgen
+xclock clk ckc ckd ckm vdd vss clkgen
 xladder vrefp vrefn t0 t1 t2 t3 t4 t5 t6 vss ladder
 cw_ckc ckc vss 30f
 cw_vcm t3 vss 20f
@@ -86,7 +86,7 @@ xcomp4 x4p x4n t4 t2 ckc q4 vdd vss comparator
 xcomp5 x5p x5n t5 t1 ckc q5 vdd vss comparator
 xcomp6 x6p x6n t6 t0 ckc q6 vdd vss comparator
 
-aload [q6 q5 q4 q3 q2 q1 q0 ckl] [dq6 dq5 dq4 dq3 dq2 dq1 dq0 dckl] dwa_in
+aload [q6 q5 q4 q3 q2 q1 q0 ckd] [dq6 dq5 dq4 dq3 dq2 dq1 dq0 dckd] dwa_in
 .ends flash
 
 * INPUT SETTINGS

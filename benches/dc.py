@@ -19,9 +19,16 @@ vrefp vrefp 0 {{vrefp}}
 vrefn vrefn 0 {{vrefn}}
 vhigh high 0 {{vdd}}
 vlow low 0 0
+vckd ckd 0 {{vdd}}
+vckm ckm 0 {{vdd}}
 * each unit sources or sinks its full-scale current, about 2 uA, into a 0.5 V virtual ground
-xhigh high op_high on_high vrefp vrefn vdd vss dacsw
-xlow low op_low on_low vrefp vrefn vdd vss dacsw
+xhigh high ckd ckm op_high on_high vrefp vrefn vdd vss dacsw
+xlow low ckd ckm op_low on_low vrefp vrefn vdd vss dacsw
+* the slave latches held in their states, where the resistors carry no current
+rhold_high_q xhigh.q high 1k
+rhold_high_qb xhigh.qb low 1k
+rhold_low_q xlow.q low 1k
+rhold_low_qb xlow.qb high 1k
 iop_high op_high 0 {unit}
 ion_low on_low 0 {unit}
 iop_low 0 op_low {unit}
@@ -50,9 +57,9 @@ DECK = """* moodsm dc bench, dcin = {dcin}
 .option klu chgtol=1e-12
 
 * OFFSET AND GAIN SERVO (R7)
-* Used by the operating point alone, with the clock low and the logic at its power-up code: a
-* servo pulls current from int1's input pins to hold its output at zero. Its gain is zeroed
-* before the transient.
+* Used by the operating point alone, with the clock low and the DAC units' latches at whichever
+* code the operating point finds, which their outputs give: a servo pulls current from int1's
+* input pins to hold its output at zero. Its gain is zeroed before the transient.
 gservo 0 servo xdut.x1p xdut.x1n 1e-3
 rservo servo 0 1e9 noisy=0
 gservo_p inp 0 servo 0 1e-3
@@ -65,7 +72,7 @@ let op_u = v(inp) - v(inn)
 let op_vd = v(xdut.xint1.vgp) - v(xdut.xint1.vgn)
 let op_x1 = v(xdut.x1p) - v(xdut.x1n)
 let op_fs = v(vrefp) - v(vrefn)
-let op_units = (v(xdut.sel1_0) + v(xdut.sel1_1) + v(xdut.sel1_2) + v(xdut.sel1_3) + v(xdut.sel1_4) + v(xdut.sel1_5) + v(xdut.sel1_6))/v(vdd)
+let op_units = (v(xdut.xdac1_0.q) + v(xdut.xdac1_1.q) + v(xdut.xdac1_2.q) + v(xdut.xdac1_3.q) + v(xdut.xdac1_4.q) + v(xdut.xdac1_5.q) + v(xdut.xdac1_6.q))/v(vdd)
 echo "op_u = $&op_u"
 echo "op_vd = $&op_vd"
 echo "op_x1 = $&op_x1"

@@ -17,25 +17,30 @@ SEEDS = 8                            # model runs with noise in the long record
 HALF_RECORD = 576
 SIGNS = (1, -1)
 
+# the deck's select edges and solver, as the bench runs by default
+SETTINGS = {"select": "", "options": "klu", "ceiling": "4n"}
+# a tighter solver, to show that the default one has converged on the harmonics
+TIGHT = {"options": "klu reltol=1e-4", "ceiling": "1n"}
+
 DECK = """* moodsm harmonics bench: -3 dBFS at {frequency} Hz, {cycles} cycles
 .include {header}
 .include {netlist}
 .include {modulator}
 .include {rig}
 .param u_dc=0 u_amp={{{amplitude}*fullscale}} u_freq={frequency}
-
+{select}
 * SOLVER
 * KLU with ngspice's default charge tolerance and a 4 ns ceiling. The dc bench's 1 pC tolerance
 * lets the steps grow past the settling of the DAC1 units' resistor segments after each edge, and
 * the charge that an edge delivers is then read 1.2 to 2.5 times too large, which is the size of
 * the harmonics measured here (doc/notes/sim-dac-edge-steps.md).
-.option klu
+.option {options}
 
 .control
 set num_threads=1
 version -s
 save v(dout2) v(dout1) v(dout0)
-tran 2n {stop} 0 4n
+tran 2n {stop} 0 {ceiling}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.data v(dout2) v(dout1) v(dout0)
@@ -44,7 +49,7 @@ wrdata {name}.data v(dout2) v(dout1) v(dout0)
 """
 
 
-def transistor_deck(env, folder, frequency, cycles, name, sign=1):
+def transistor_deck(env, folder, frequency, cycles, name, sign=1, settings=None):
     fclk = float(env["fclk"])
     # the rotation logic's sources go beside the decks, for the digest of a recorded case
     for source in agreement.LOGIC:
@@ -53,7 +58,8 @@ def transistor_deck(env, folder, frequency, cycles, name, sign=1):
     deck.write_text(DECK.format(
         header=env["header"], netlist=env["netlist"], modulator=run.localise("netlist/moodsm.spice", folder),
         rig=run.localise("benches/rig.spice", folder), amplitude=sign * 10 ** (LEVEL_DBFS / 20),
-        frequency=frequency, cycles=cycles, stop=timing.edges(fclk, cycles + 1)[-1] + 0.25 / fclk, name=name))
+        frequency=frequency, cycles=cycles, stop=timing.edges(fclk, cycles + 1)[-1] + 0.25 / fclk, name=name,
+        **(settings or SETTINGS)))
     return deck
 
 
@@ -91,13 +97,14 @@ def print_fit(prefix, fit):
     print(f"{prefix}sndr_fit_db = {fit.sndr_db:.2f}")
 
 
-def short_record(env, parameters, folder, frequency):
+def short_record(env, parameters, folder, frequency, settings):
     """HD2 to HD5 by a fit to two half records, the tone plain and inverted, and the loop's noise
     shaping far above the band, for the transistors and the noiseless model on the same stimulus."""
     fclk = float(env["fclk"])
     cycles = SETTLE + HALF_RECORD
     names = [f"half_{'plain' if sign > 0 else 'inverted'}" for sign in SIGNS]
-    cpu = run_decks([transistor_deck(env, folder, frequency, cycles, name, sign) for name, sign in zip(names, SIGNS)])
+    cpu = run_decks([transistor_deck(env, folder, frequency, cycles, name, sign, settings)
+                     for name, sign in zip(names, SIGNS)])
     starts = [0.0 if sign > 0 else fclk / frequency / 2 for sign in SIGNS]
     measured, modelled = [], []
     for name, sign, start in zip(names, SIGNS, starts):
@@ -118,11 +125,11 @@ def short_record(env, parameters, folder, frequency):
     return cpu
 
 
-def long_record(env, parameters, folder, frequency, record):
+def long_record(env, parameters, folder, frequency, record, settings):
     """SNDR, SFDR and HD2 to HD5 from a coherent record's spectrum, for the transistors, the
     noiseless model and the model with its noise over several seeds."""
     tone = spectrum.Tone(TONE_BIN * record // TONE_POINTS, record, float(env["fclk"]))
-    deck = transistor_deck(env, folder, frequency, SETTLE + record, "long")
+    deck = transistor_deck(env, folder, frequency, SETTLE + record, "long", settings=settings)
     cpu = run_decks([deck])
     codes = transistor_codes(env, folder, SETTLE + record, "long")
     streams = [("", codes), ("model_", model_codes(env, parameters, folder, frequency, SETTLE + record, 0.0, 1,
@@ -146,7 +153,17 @@ def main():
     parser.add_argument("--record", type=int, help="one coherent record of this many cycles after 64 settling "
                         f"ones, a multiple of {TONE_POINTS}, read by its spectrum; without it, two half records "
                         f"of {HALF_RECORD} cycles read by a fit")
+    parser.add_argument("--sel-rise", type=float, help="rise time of the logic's select bridges in seconds, against "
+                        "their 0.1 ns fall, to delay the selects' rising edges")
+    parser.add_argument("--tight", action="store_true", help="a 1 ns step ceiling and reltol 1e-4")
     args = parser.parse_args()
+    settings = dict(SETTINGS)
+    if args.sel_rise is not None:
+        if not 0 < args.sel_rise < 1e-9:
+            raise SystemExit("the select rise time must lie between 0 and 1 ns")
+        settings["select"] = f"\n* SELECT EDGES\n* rising edges of the selects later than their falling ones\n.param sel_rise={args.sel_rise:g}\n"
+    if args.tight:
+        settings.update(TIGHT)
     env = run.environment("dir", "header", "netlist", "fclk", "vdd", "vrefp", "vrefn")
     folder = pathlib.Path(env["dir"])
     if args.record is not None and (args.record <= 0 or args.record % TONE_POINTS):
@@ -160,9 +177,9 @@ def main():
     print(f"isi2_c = {parameters['isi2']:.4g}")
 
     if args.record is not None:
-        cpu = long_record(env, parameters, folder, frequency, args.record)
+        cpu = long_record(env, parameters, folder, frequency, args.record, settings)
     else:
-        cpu = short_record(env, parameters, folder, frequency)
+        cpu = short_record(env, parameters, folder, frequency, settings)
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -7,7 +7,7 @@
 * sit near zero without leaving the cells' ports.
 .param fullscale={vrefp-vrefn}
 .param balance1={fullscale/7}
-.param balance2={fullscale*17.2/355}
+.param balance2={fullscale*17.2/359.9}
 
 * SUPPLY AND REFERENCES
 vsupply vdd_source 0 {vdd}
@@ -64,22 +64,56 @@ cw_x2p x2p vss 40f
 cw_x2n x2n vss 40f
 
 * STATIC DAC SWITCHES
+* ckd is held high, so each unit's master latch follows its sel, and 1 kOhm resistors hold the
+* slave latches in the same state. A latch's DC solution is either state or neither, and in the
+* state asked for the resistors carry no current.
 vsel_high sel_high 0 {vdd}
+vdd_static vdd_static 0 {vdd}
 vsel_low sel_low 0 0
-xdac1_0 sel_high d1p0 d1n0 vrefp vrefn vdd vss dacsw
-xdac1_1 sel_high d1p1 d1n1 vrefp vrefn vdd vss dacsw
-xdac1_2 sel_high d1p2 d1n2 vrefp vrefn vdd vss dacsw
-xdac1_3 sel_high d1p3 d1n3 vrefp vrefn vdd vss dacsw
-xdac1_4 sel_low d1p4 d1n4 vrefp vrefn vdd vss dacsw
-xdac1_5 sel_low d1p5 d1n5 vrefp vrefn vdd vss dacsw
-xdac1_6 sel_low d1p6 d1n6 vrefp vrefn vdd vss dacsw
-xdac2_0 sel_high d2p0 d2n0 vrefp vrefn vdd vss dacsw
-xdac2_1 sel_high d2p1 d2n1 vrefp vrefn vdd vss dacsw
-xdac2_2 sel_high d2p2 d2n2 vrefp vrefn vdd vss dacsw
-xdac2_3 sel_high d2p3 d2n3 vrefp vrefn vdd vss dacsw
-xdac2_4 sel_low d2p4 d2n4 vrefp vrefn vdd vss dacsw
-xdac2_5 sel_low d2p5 d2n5 vrefp vrefn vdd vss dacsw
-xdac2_6 sel_low d2p6 d2n6 vrefp vrefn vdd vss dacsw
+vckd_static ckd 0 {vdd}
+vckm_static ckm 0 {vdd}
+xdac1_0 sel_high ckd ckm d1p0 d1n0 vrefp vrefn vdd vss dacsw
+xdac1_1 sel_high ckd ckm d1p1 d1n1 vrefp vrefn vdd vss dacsw
+xdac1_2 sel_high ckd ckm d1p2 d1n2 vrefp vrefn vdd vss dacsw
+xdac1_3 sel_high ckd ckm d1p3 d1n3 vrefp vrefn vdd vss dacsw
+xdac1_4 sel_low ckd ckm d1p4 d1n4 vrefp vrefn vdd vss dacsw
+xdac1_5 sel_low ckd ckm d1p5 d1n5 vrefp vrefn vdd vss dacsw
+xdac1_6 sel_low ckd ckm d1p6 d1n6 vrefp vrefn vdd vss dacsw
+xdac2_0 sel_high ckd ckm d2p0 d2n0 vrefp vrefn vdd vss dacsw
+xdac2_1 sel_high ckd ckm d2p1 d2n1 vrefp vrefn vdd vss dacsw
+xdac2_2 sel_high ckd ckm d2p2 d2n2 vrefp vrefn vdd vss dacsw
+xdac2_3 sel_high ckd ckm d2p3 d2n3 vrefp vrefn vdd vss dacsw
+xdac2_4 sel_low ckd ckm d2p4 d2n4 vrefp vrefn vdd vss dacsw
+xdac2_5 sel_low ckd ckm d2p5 d2n5 vrefp vrefn vdd vss dacsw
+xdac2_6 sel_low ckd ckm d2p6 d2n6 vrefp vrefn vdd vss dacsw
+rhold_xdac1_0_q xdac1_0.q vdd_static 1k noisy=0
+rhold_xdac1_0_qb xdac1_0.qb vss 1k noisy=0
+rhold_xdac1_1_q xdac1_1.q vdd_static 1k noisy=0
+rhold_xdac1_1_qb xdac1_1.qb vss 1k noisy=0
+rhold_xdac1_2_q xdac1_2.q vdd_static 1k noisy=0
+rhold_xdac1_2_qb xdac1_2.qb vss 1k noisy=0
+rhold_xdac1_3_q xdac1_3.q vdd_static 1k noisy=0
+rhold_xdac1_3_qb xdac1_3.qb vss 1k noisy=0
+rhold_xdac1_4_q xdac1_4.q vss 1k noisy=0
+rhold_xdac1_4_qb xdac1_4.qb vdd_static 1k noisy=0
+rhold_xdac1_5_q xdac1_5.q vss 1k noisy=0
+rhold_xdac1_5_qb xdac1_5.qb vdd_static 1k noisy=0
+rhold_xdac1_6_q xdac1_6.q vss 1k noisy=0
+rhold_xdac1_6_qb xdac1_6.qb vdd_static 1k noisy=0
+rhold_xdac2_0_q xdac2_0.q vdd_static 1k noisy=0
+rhold_xdac2_0_qb xdac2_0.qb vss 1k noisy=0
+rhold_xdac2_1_q xdac2_1.q vdd_static 1k noisy=0
+rhold_xdac2_1_qb xdac2_1.qb vss 1k noisy=0
+rhold_xdac2_2_q xdac2_2.q vdd_static 1k noisy=0
+rhold_xdac2_2_qb xdac2_2.qb vss 1k noisy=0
+rhold_xdac2_3_q xdac2_3.q vdd_static 1k noisy=0
+rhold_xdac2_3_qb xdac2_3.qb vss 1k noisy=0
+rhold_xdac2_4_q xdac2_4.q vss 1k noisy=0
+rhold_xdac2_4_qb xdac2_4.qb vdd_static 1k noisy=0
+rhold_xdac2_5_q xdac2_5.q vss 1k noisy=0
+rhold_xdac2_5_qb xdac2_5.qb vdd_static 1k noisy=0
+rhold_xdac2_6_q xdac2_6.q vss 1k noisy=0
+rhold_xdac2_6_qb xdac2_6.qb vdd_static 1k noisy=0
 
 * QUANTIZER LOAD
 * The clock is held low, so the comparators present their reset-phase input load.

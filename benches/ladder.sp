@@ -24,7 +24,7 @@ crefn vrefn 0 1n
 * CLOCK
 vclock clock_source 0 pulse(0 {vdd} {edge} 0.5n 0.5n {period/2-0.5n} {period})
 rclock clock_source clk 50
-xclock clk ckc ckl vdd vss clkgen
+xclock clk ckc ckd ckm vdd vss clkgen
 
 * INPUT
 * A 3 MHz sine over the quantizer's full scale (0.25 V differential peak) walks the decisions through
@@ -44,7 +44,7 @@ xcomp4 x2p x2n t4 t2 ckc q4 vdd vss comparator
 xcomp5 x2p x2n t5 t1 ckc q5 vdd vss comparator
 xcomp6 x2p x2n t6 t0 ckc q6 vdd vss comparator
 .model dwa_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.1n fall_delay=0.1n)
-aload [q6 q5 q4 q3 q2 q1 q0 ckl] [dq6 dq5 dq4 dq3 dq2 dq1 dq0 dckl] dwa_in
+aload [q6 q5 q4 q3 q2 q1 q0 ckd] [dq6 dq5 dq4 dq3 dq2 dq1 dq0 dckd] dwa_in
 
 * WIRE LOADS
 * as in the modulator netlist

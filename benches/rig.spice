@@ -32,6 +32,11 @@ vinn inn_source 0 dc {vincm-u_dc/2} sin({vincm-u_dc/2} {-u_amp/2} {u_freq} {rese
 rinp inp_source inp 25
 rinn inn_source inn 25
 
+* SELECT EDGES
+* rise time of the logic's select bridges, 0.1 ns like their fall; a deck can set it again after
+* this file to delay the selects' rising edges
+.param sel_rise=0.1n
+
 * MODULATOR
 xdut vdd vss vrefp vrefn inp inn clk rst_n dout2 dout1 dout0 moodsm
 cdout2 dout2 0 10f

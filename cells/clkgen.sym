@@ -7,21 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 60 -60 60 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
 L 4 -80 0 -60 0 {}
 T {clk} -55 -6 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=ckc dir=out}
 L 4 60 0 80 0 {}
 T {ckc} 55 -6 0 1 0.2 0.2 {}
-B 5 77.5 17.5 82.5 22.5 {name=ckl dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=ckd dir=out}
 L 4 60 20 80 20 {}
-T {ckl} 55 14 0 1 0.2 0.2 {}
+T {ckd} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=ckm dir=out}
+L 4 60 40 80 40 {}
+T {ckm} 55 34 0 1 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
 L 4 -80 20 -60 20 {}
 T {vdd} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
 L 4 -80 40 -60 40 {}
 T {vss} -55 34 0 0 0.2 0.2 {}
-T {@symname} 0 65 0 0 0.25 0.25 {hcenter=true}
+T {@symname} 0 85 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -40 0 0 0.25 0.25 {hcenter=true}

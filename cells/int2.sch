@@ -82,17 +82,17 @@ C {devices/lab_pin.sym} 1120 30 0 0 {name=l20 sig_type=std_logic lab=zp}
 T {C2, 4 units of 1 pF} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RZP
 W=1.41
-L=46.99
+L=49.47
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l21 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l22 sig_type=std_logic lab=fbn}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {proportional path, c = Rz C2 / T} 1340 50 0 0 0.2 0.2 {}
+T {proportional path, c = Rz C2 / T for T/2 + 1 ns of loop delay} 1340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=RZN
 W=1.41
-L=46.99
+L=49.47
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1660 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {proportional path, c = Rz C2 / T} 1620 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1960 0 0 0 {name=RDP0
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1940 0 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 1900 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=RDN0
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} -20 240 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} -60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 280 240 0 0 {name=RDP1
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 260 240 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 220 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 240 0 0 {name=RDN1
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 540 240 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 500 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 240 0 0 {name=RDP2
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 820 240 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 780 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 240 0 0 {name=RDN2
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1100 240 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 1060 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 240 0 0 {name=RDP3
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 1380 240 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 1340 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 240 0 0 {name=RDN3
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1660 240 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 1620 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1960 240 0 0 {name=RDP4
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 1940 240 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 1900 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=RDN4
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} -60 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 280 480 0 0 {name=RDP5
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 260 480 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 220 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 480 0 0 {name=RDN5
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 540 480 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 500 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 480 0 0 {name=RDP6
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 820 480 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {Ru2, g2 = 4T / (Rd2 C2)} 780 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 480 0 0 {name=RDN6
 W=0.69
-L=752.66
+L=762.70
 model=res_high_po
 spiceprefix=X
 mult=1}

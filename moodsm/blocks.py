@@ -10,8 +10,6 @@ SETTLE_FREQUENCY = 10.0       # op-amp DC gain, far above the servo pole and bel
 GAIN_FREQUENCY = 1e6          # op-amp gain-bandwidth on its single-pole slope, capacitors and Rz
 SWING_SLOPE_FRACTION = 0.99   # an integrator's swing ends where its ramp has slowed by 1 %
 SWING_REVERSE = 8e-6          # the swing runs' drive steps up at 1 us and down here, and stops at 20 us
-BRIDGE_DELAY = 0.3e-9         # the three 0.1 ns XSPICE delays between ckl and a DAC switch's sel
-TOGGLES = 8                   # edges of the DAC deck's toggling units
 
 SUPPLY = """* SUPPLY AND REFERENCES
 vsupply vdd_source 0 {vdd}
@@ -30,7 +28,7 @@ LOOP_DECK = """* moodsm block run: both integrators with static DACs, each outpu
 .include {netlist}
 .param fullscale={{vrefp-vrefn}}
 .param balance1={{fullscale/7}}
-.param balance2={{fullscale*17.2/355}}
+.param balance2={{fullscale*17.2/359.9}}
 
 {supply}xladder vrefp vrefn t0 t1 t2 vcm t4 t5 t6 vss ladder
 xbias ib1 ib2 vdd vss bias
@@ -64,9 +62,13 @@ cw_x2n x2n vss 40f
 
 * DAC SWITCHES
 * code 4, units 0 to 3 selected; a 0 V source between each switch and its unit reads the unit's
-* current
+* current. ckd is held high, so each unit's master latch follows its sel, and 1 kOhm resistors
+* hold the slave latches in the same state, which the deck prints for the bench to check.
 vsel_high sel_high 0 {{vdd}}
+vdd_static vdd_static 0 {{vdd}}
 vsel_low sel_low 0 0
+vckd_static ckd 0 {{vdd}}
+vckm_static ckm 0 {{vdd}}
 {switches}
 
 * QUANTIZER LOAD
@@ -151,7 +153,7 @@ AC_VALUES = {
     "u2": "v(in2p,in2n)", "vg2": "v(xint2.vgp,xint2.vgn)", "x2": "v(x2p,x2n)",
 }
 
-THRESHOLD_DECK = """* moodsm block run: quantizer thresholds on the ladder, and the delay from clk to ckl
+THRESHOLD_DECK = """* moodsm block run: quantizer thresholds on the ladder
 .include {header}
 .include {netlist}
 .param period={{1/fclk}}
@@ -166,10 +168,12 @@ THRESHOLD_DECK = """* moodsm block run: quantizer thresholds on the ladder, and 
 * CLOCK
 vclock clock_source 0 pulse(0 {{vdd}} {{edge}} 0.5n 0.5n {{period/2-0.5n}} {{period}})
 rclock clock_source clk 50
-xclock clk ckc ckl vdd vss clkgen
+xclock clk ckc ckd ckm vdd vss clkgen
 cw_ckc ckc vss 30f
+cw_ckd ckd vss 50f
+cw_ckm ckm vss 50f
 .model dwa_in adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=0.1n fall_delay=0.1n)
-aload [q6 q5 q4 q3 q2 q1 q0 ckl] [dq6 dq5 dq4 dq3 dq2 dq1 dq0 dckl] dwa_in
+aload [q6 q5 q4 q3 q2 q1 q0 ckd] [dq6 dq5 dq4 dq3 dq2 dq1 dq0 dckd] dwa_in
 
 * QUANTIZER
 * Comparator j sees its nominal threshold (j-3)/14 of full scale plus v(dj), through 1.5 kOhm a
@@ -224,70 +228,11 @@ while iteration < {steps}
 end
 {print_thresholds}
 
-* LOGIC CLOCK
-* clk falling to ckl falling
-tran 20p $&stop 0 50p
-meas tran clk_down when v(clk)=$&half_vdd fall=1
-meas tran ckl_down when v(ckl)=$&half_vdd fall=1
-let ckl_delay = ckl_down - clk_down
-print ckl_delay
 .endc
 .end
 """
 
-DAC_DECK = """* moodsm block run: DAC switch delay and the charge that each unit's edge adds
-.include {header}
-.include {netlist}
-.param period={{1/fclk}}
-.param edge={{period/4}}
-.csparam period={{period}}
-.csparam edge={{edge}}
-.csparam half_vdd={{vdd/2}}
-.csparam vdd_level={{vdd}}
-.csparam middle={{(vrefp+vrefn)/2}}
-.csparam toggle_start={{edge+2*period}}
-.csparam toggle_stop={{edge+(2+{toggles})*period}}
-
-{supply}
-* DAC UNITS
-* Each DAC1 unit and one DAC2 unit on its own switch, into virtual grounds at the references'
-* midpoint, so that each draws its own mismatch. sel has the bridge's 0.1 ns edges and toggles
-* every period, as a unit does at most.
-vsel sel 0 dc 0 pulse(0 {{vdd}} {{edge}} 0.1n 0.1n {{period-0.1n}} {{2*period}})
-vmiddle ground 0 {{(vrefp+vrefn)/2}}
-{units}
-
-.control
-set num_threads=1
-
-* STATIC CURRENTS
-* differential current into the grounds, op side less on side, with sel low and high
-op
-{print_low}
-alter vsel dc = $&vdd_level
-op
-{print_high}
-alter vsel dc = 0
-
-* TOGGLING
-* Eight edges after two periods of start-up. A 20 ps step ceiling reads the charge of an edge
-* within 1 % of a 5 ps one.
-tran 10p $&toggle_stop 0 20p
-{integrals}
-
-* DELAY
-* sel to each output of the first DAC1 unit at the references' midpoint, both edges of sel
-meas tran sel_rise when v(sel)=$&half_vdd rise=2
-meas tran sel_fall when v(sel)=$&half_vdd fall=2
-meas tran op_rise when v(op1_0)=$&middle rise=2
-meas tran op_fall when v(op1_0)=$&middle fall=2
-meas tran on_rise when v(on1_0)=$&middle rise=2
-meas tran on_fall when v(on1_0)=$&middle fall=2
-let switch_delay = max(max(op_rise - sel_rise, on_fall - sel_rise), max(op_fall - sel_fall, on_rise - sel_fall))
-print switch_delay
-.endc
-.end
-"""
+DAC_DECK = run.ROOT / "benches/dac_edge.sp"
 
 
 def _print(name, expression):
@@ -298,7 +243,10 @@ def _print_complex(name, expression):
     return f"let {name}_re = real({expression})\nlet {name}_im = imag({expression})\nprint {name}_re {name}_im"
 
 
-def loop_deck(header, netlist, code=4, noise=True, dynamic=True):
+STATIC_CODE = 4               # DAC code of the loop deck, units 0 to 3 selected
+
+
+def loop_deck(header, netlist, code=STATIC_CODE, noise=True, dynamic=True):
     """Both integrators at the operating point, each DAC at code 4, with a .noise run where the
     model is to carry noise. Without dynamic the deck stops after the operating point, and noise
     is ignored."""
@@ -306,12 +254,14 @@ def loop_deck(header, netlist, code=4, noise=True, dynamic=True):
     for dac in (1, 2):
         for unit in range(UNITS):
             select = "sel_high" if unit < code else "sel_low"
-            switches.append(f"xdac{dac}_{unit} {select} s{dac}p{unit} s{dac}n{unit} vrefp vrefn vdd vss dacsw")
+            switches.append(f"xdac{dac}_{unit} {select} ckd ckm s{dac}p{unit} s{dac}n{unit} vrefp vrefn vdd vss dacsw")
             switches.append(f"vm{dac}p{unit} s{dac}p{unit} d{dac}p{unit} 0")
             switches.append(f"vm{dac}n{unit} s{dac}n{unit} d{dac}n{unit} 0")
+            switches += latch_hold(f"xdac{dac}_{unit}", unit < code)
     values = dict(OP_VALUES)
     for dac in (1, 2):
         for unit in range(UNITS):
+            values[f"state{dac}_{unit}"] = f"v(xdac{dac}_{unit}.q)/vdd"
             # each DAC's p pins land on vgn and its n pins on vgp
             for side, ground in (("p", "vgn"), ("n", "vgp")):
                 values[f"ru{dac}{side}{unit}"] = f"(v(d{dac}{side}{unit})-v(xint{dac}.{ground}))/i(vm{dac}{side}{unit})"
@@ -325,6 +275,15 @@ def loop_deck(header, netlist, code=4, noise=True, dynamic=True):
     return LOOP_DECK.format(
         header=header, netlist=netlist, supply=SUPPLY, switches="\n".join(switches), print_op=print_op, dynamic=later,
         reverse=SWING_REVERSE, reverse_end=SWING_REVERSE + 0.01e-6)
+
+
+def latch_hold(instance, selected, high="vdd_static", low="vss"):
+    """Resistors that hold a DAC unit's slave latch in one state at an operating point with the
+    clocks held. A latch's DC solution is either state or neither, and nodesets did not survive
+    gmin stepping. In the state they ask for, the resistors carry no current."""
+    q, qb = (high, low) if selected else (low, high)
+    name = instance.replace(".", "_")
+    return [f"rhold_{name}_q {instance}.q {q} 1k noisy=0", f"rhold_{name}_qb {instance}.qb {qb} 1k noisy=0"]
 
 
 def threshold_deck(header, netlist, steps=8):
@@ -348,49 +307,30 @@ def threshold_deck(header, netlist, steps=8):
                                  print_taps=taps, print_thresholds=bound + "\n" + found, steps=steps)
 
 
-# A DAC1 unit is one resistor of the same value as int1's 14 series segments, a DAC2 unit int2's
-# own. Drawn as 14 segments in a scratch copy of this deck (2026-12-21), the DAC1 units carried the
-# same static current within 0.01 %, the same edge charge at tt (-1.6 against -0.1 aC), charges of
-# the same spread in a mismatch sample (means over the units 27.2 and 38.8 aC, from different
-# draws), and a switch delay 80 ps shorter; the single resistor keeps the deck at 47 s of CPU
-# instead of 55 s.
-DAC_UNITS = (("1", UNITS, "W=1.41 L=1093.02"), ("2", 1, "W=0.69 L=752.66"))
-
-
 def dac_deck(header, netlist):
-    """Every DAC1 unit and one DAC2 unit toggled on their own switches. A 0 V source on each side
-    reads the current."""
-    units, low, high, integrals = [], [], [], []
-    for dac, count, size in DAC_UNITS:
-        for unit in range(count):
-            name = f"{dac}_{unit}"
-            units += [f"xswitch{name} sel op{name} on{name} vrefp vrefn vdd vss dacsw",
-                      f"xunit{name}p op{name} meter{name}p vss sky130_fd_pr__res_high_po {size}",
-                      f"xunit{name}n on{name} meter{name}n vss sky130_fd_pr__res_high_po {size}",
-                      f"vmeter{name}p meter{name}p ground 0", f"vmeter{name}n meter{name}n ground 0"]
-            current = f"i(vmeter{name}p) - i(vmeter{name}n)"
-            low.append(_print(f"low{name}", current))
-            high.append(_print(f"high{name}", current))
-            integrals += [f"let unit{name} = {current}",
-                          f"meas tran charge{name} integ unit{name} from=$&toggle_start to=$&toggle_stop"]
-    return DAC_DECK.format(header=header, netlist=netlist, supply=SUPPLY, toggles=TOGGLES, units="\n".join(units),
-                           print_low="\n".join(low), print_high="\n".join(high), integrals="\n".join(integrals))
+    """The dac_edge bench's plain deck with the header and cells of a block run in place of what
+    signoff supplies."""
+    lines = DAC_DECK.read_text().splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
 
 
 # ANALYSIS
-def edge_charge(charge, high, low, period, toggles=TOGGLES):
-    """Charge that each edge of a toggling unit adds, in the model's sign.
+def edge_charges(log):
+    """Each unit's symmetric edge charge from the dac_edge deck's log, in the model's sign (C).
 
-    The unit spends half of toggles periods in each state, so an ideal NRZ unit would carry
-    toggles / 2 periods of each static current. What is left over is shared by the toggles edges.
-    The deck reads the current on the op side, which the loop sees with the opposite sign.
+    The deck reads each unit's current on the op side less the on side, which the loop sees with
+    the opposite sign. DAC2 is one figure in the model, the mean of its seven units.
     """
-    if not np.all(np.isfinite([charge, high, low, period])) or period <= 0 or toggles < 2 or toggles % 2:
-        raise ValueError("the edge charge needs finite readings, a period and an even number of edges")
-    if high <= 0 or low >= 0:
-        raise ValueError("the static currents do not change sign with sel")
-    ideal = toggles / 2 * period * (high + low)
-    return -(charge - ideal) / toggles
+    found = {}
+    for unit in range(UNITS):
+        found[f"isi1_{unit}"] = -run.measured(log, f"edge1_{unit}_ac") * 1e-18
+    dac2 = [run.measured(log, f"edge2_{unit}_ac") for unit in range(UNITS)]
+    found["isi2"] = -float(np.mean(dac2)) * 1e-18
+    delay = run.measured(log, "dac_delay_ns")
+    if not np.all(np.isfinite(list(found.values()) + [delay])) or not 0 < delay < 30:
+        raise ValueError("the DAC deck gave no finite charges or no delay within half a period")
+    found["dac_delay"] = delay * 1e-9
+    return found
 
 
 def unit_resistances(positive, negative, switches):
@@ -484,6 +424,10 @@ def operating_point(log, fullscale):
     value = lambda name: run.measured(log, name)  # noqa: E731
     if abs(value("x1")) > 1e-3 or abs(value("x2")) > 1e-3 or abs(value("u1")) > fullscale:
         raise ValueError("the servos did not hold both integrators at zero")
+    for stage in (1, 2):
+        states = [value(f"state{stage}_{unit}") for unit in range(UNITS)]
+        if any(abs(state - (unit < STATIC_CODE)) > 0.05 for unit, state in enumerate(states)):
+            raise ValueError(f"the DAC{stage} units' latches did not hold code {STATIC_CODE} at the operating point")
     parameters = {}
     for stage, resistor, units in STAGES:
         parameters[resistor] = 2.0 / (1.0 / value(f"{resistor}_p") + 1.0 / value(f"{resistor}_n"))
@@ -533,33 +477,23 @@ def loop_run(folder, header, netlist, env, noise=True, dynamic=True):
 
 
 def threshold_run(folder, header, netlist):
-    """Runs the quantizer deck in folder; returns the thresholds and the delay from clk to ckl."""
+    """Runs the quantizer deck in folder; returns the thresholds."""
     deck = pathlib.Path(folder) / "quantizer.sp"
     deck.write_text(threshold_deck(header, netlist))
     log = run.ngspice(deck, deck.with_suffix(".log"))
-    return {f"thr_{j}": run.measured(log, f"threshold{j}") for j in range(UNITS)}, run.measured(log, "ckl_delay")
+    return {f"thr_{j}": run.measured(log, f"threshold{j}") for j in range(UNITS)}
 
 
-def dac_run(folder, header, netlist, env):
-    """Runs the DAC deck in folder; returns each unit's edge charge (isi1_0 to isi1_6, isi2) and
-    switch_delay, from sel to the first DAC1 unit's outputs."""
+def dac_run(folder, header, netlist):
+    """Runs the dac_edge deck in folder; returns each unit's edge charge (isi1_0 to isi1_6, isi2)
+    and the delay from clk falling to the units' current (dac_delay)."""
     deck = pathlib.Path(folder) / "dac.sp"
     deck.write_text(dac_deck(header, netlist))
-    log = run.ngspice(deck, deck.with_suffix(".log"))
-    period = 1.0 / float(env["fclk"])
-    charge = lambda name: edge_charge(run.measured(log, f"charge{name}"), run.measured(log, f"high{name}"),  # noqa: E731
-                                      run.measured(log, f"low{name}"), period)
-    found = {f"isi1_{unit}": charge(f"1_{unit}") for unit in range(UNITS)}
-    found["isi2"] = charge("2_0")
-    found["switch_delay"] = run.measured(log, "switch_delay")
-    return found
+    return edge_charges(run.ngspice(deck, deck.with_suffix(".log")))
 
 
-def _quantizer_and_dac(folder, header, netlist, env):
-    thresholds, ckl_delay = threshold_run(folder, header, netlist)
-    dac = dac_run(folder, header, netlist, env)
-    return {**thresholds, **{name: dac[name] for name in dac if name != "switch_delay"},
-            "dac_delay": ckl_delay + BRIDGE_DELAY + dac["switch_delay"]}
+def _quantizer_and_dac(folder, header, netlist):
+    return {**threshold_run(folder, header, netlist), **dac_run(folder, header, netlist)}
 
 
 def _blocks_folder(folder):
@@ -573,7 +507,7 @@ def measure(folder, header, netlist, env, noise=True):
     for this corner and sample. Without noise, noise_vrms is zero and the .noise run is left out."""
     folder = _blocks_folder(folder)
     parameters = loop_run(folder, header, netlist, env, noise=noise)
-    parameters.update(_quantizer_and_dac(folder, header, netlist, env))
+    parameters.update(_quantizer_and_dac(folder, header, netlist))
     return parameters
 
 
@@ -583,7 +517,7 @@ def sample_measure(folder, header, netlist, env):
     deck and the DAC deck."""
     folder = _blocks_folder(folder)
     parameters = loop_run(folder, header, netlist, env, dynamic=False)
-    parameters.update(_quantizer_and_dac(folder, header, netlist, env))
+    parameters.update(_quantizer_and_dac(folder, header, netlist))
     return {name: parameters[name] for name in SAMPLE_PARAMETERS}
 
 

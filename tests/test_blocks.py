@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -125,43 +126,63 @@ def test_threshold_deck_has_seven_comparators():
 
 
 # EDGE CHARGE
-def test_edge_charge_known_answer():
-    period, high, low = 62.5e-9, 7.9e-6, -7.9e-6
-    # eight edges, each adding 70 aC on the op side, which the loop sees as -70 aC
-    charge = 4 * period * (high + low) + 8 * 70e-18
-    assert blocks.edge_charge(charge, high, low, period) == pytest.approx(-70e-18, rel=1e-9)
+def _dac_log(dac1, dac2, delay_ns=0.97):
+    lines = [f"edge1_{unit}_ac = {value}" for unit, value in enumerate(dac1)]
+    lines += [f"edge2_{unit}_ac = {value}" for unit, value in enumerate(dac2)]
+    return "\n".join(lines + [f"dac_delay_ns = {delay_ns}"]) + "\n"
 
 
-def test_edge_charge_takes_out_the_static_imbalance():
-    period = 62.5e-9
-    # unequal static currents alone give no edge charge
-    assert blocks.edge_charge(4 * period * (8.0e-6 - 7.8e-6), 8.0e-6, -7.8e-6, period) == pytest.approx(0.0, abs=1e-24)
-    # and the sign of the edge charge follows the leftover
-    assert blocks.edge_charge(4 * period * 0.2e-6 - 1e-16, 8.0e-6, -7.8e-6, period) > 0
+def test_edge_charges_known_answer():
+    found = blocks.edge_charges(_dac_log([1, -2, 3, -4, 5, -6, 70], [10, 20, 30, 40, 50, 60, 70.5]))
+    assert [found[f"isi1_{unit}"] for unit in range(7)] == pytest.approx([-1e-18, 2e-18, -3e-18, 4e-18, -5e-18,
+                                                                            6e-18, -70e-18])
+    assert found["isi2"] == pytest.approx(-40.07e-18, rel=1e-3)
+    assert found["dac_delay"] == pytest.approx(0.97e-9)
 
 
-@pytest.mark.parametrize("charge, high, low, toggles", [
-    (math.nan, 7.9e-6, -7.9e-6, 8),
-    (0.0, -7.9e-6, 7.9e-6, 8),      # sel does not reach the switch
-    (0.0, 7.9e-6, -7.9e-6, 7),      # an odd count leaves one state longer
-    (0.0, 7.9e-6, -7.9e-6, 0),
-])
-def test_edge_charge_refuses_bad_readings(charge, high, low, toggles):
+def test_edge_charges_take_dac2_as_the_mean_of_its_units():
+    found = blocks.edge_charges(_dac_log([0] * 7, [7, 0, 0, 0, 0, 0, 0]))
+    assert found["isi2"] == pytest.approx(-1e-18)
+
+
+def test_edge_charges_refuse_a_missing_unit():
+    text = _dac_log([1] * 7, [1] * 7).replace("edge1_3_ac = 1\n", "")
+    with pytest.raises(SystemExit):
+        blocks.edge_charges(text)
+
+
+@pytest.mark.parametrize("delay", [0.0, -1.0, 40.0, float("nan")])
+def test_edge_charges_refuse_a_delay_outside_half_a_period(delay):
     with pytest.raises(ValueError):
-        blocks.edge_charge(charge, high, low, 62.5e-9, toggles)
+        blocks.edge_charges(_dac_log([1] * 7, [1] * 7, delay))
 
 
-def test_dac_deck_toggles_every_dac1_unit_and_one_dac2_unit():
-    deck = blocks.dac_deck("header.spice", "cells.spice")
-    names = [line.split()[0].lower() for line in deck.splitlines()
-             if line.strip() and line[0].isalpha() and not line.lower().startswith(("let", "meas", "print", "op",
-                                                                                   "tran", "alter", "set"))]
-    assert len(names) == len(set(names)), "an element name is used twice"
-    switches = [name for name in names if name.startswith("xswitch")]
-    assert switches == [f"xswitch1_{unit}" for unit in range(blocks.UNITS)] + ["xswitch2_0"]
-    for unit in range(blocks.UNITS):
-        assert f"meas tran charge1_{unit} integ unit1_{unit}" in deck
-    assert "meas tran charge2_0 integ unit2_0" in deck
+def test_dac_deck_holds_the_block_run_header_and_cells():
+    lines = blocks.dac_deck("header.spice", "cells.spice").splitlines()
+    assert lines[0].startswith("moodsm dac_edge bench")
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    for dac in (1, 2):
+        for unit in range(blocks.UNITS):
+            assert f"xswitch{dac}_{unit} sel{dac} ckd ckm op{dac}_{unit} on{dac}_{unit}" in "\n".join(lines)
+
+
+def test_dac_deck_dac2_units_are_int2s():
+    schematic = (blocks.run.ROOT / "cells/int2.sch").read_text()
+    sizes = set(re.findall(r"name=RD[PN]\d\nW=([0-9.]+)\nL=([0-9.]+)", schematic))
+    deck = blocks.DAC_DECK.read_text()
+    assert len(sizes) == 1
+    width, length = sizes.pop()
+    assert deck.count(f"sky130_fd_pr__res_high_po W={width} L={length}") == 2 * blocks.UNITS
+
+
+def test_loop_deck_holds_every_latch_in_its_code():
+    deck = blocks.loop_deck("header.spice", "cells.spice")
+    for dac in (1, 2):
+        for unit in range(blocks.UNITS):
+            level, other = ("vdd_static", "vss") if unit < blocks.STATIC_CODE else ("vss", "vdd_static")
+            assert f"rhold_xdac{dac}_{unit}_q xdac{dac}_{unit}.q {level} 1k" in deck
+            assert f"rhold_xdac{dac}_{unit}_qb xdac{dac}_{unit}.qb {other} 1k" in deck
+            assert f"let state{dac}_{unit} = v(xdac{dac}_{unit}.q)/vdd" in deck
 
 
 def test_operating_point_deck_stops_after_op():

@@ -84,27 +84,28 @@ def margins(d):
 def dacsw(d):
     rows = []
     for c in CORNERS:
-        x, k = d.get("dacsw", {}).get(c), d.get("clkgen", {}).get(c)
-        if not (x and k):
+        x, e = d.get("dacsw", {}).get(c), d.get("dac_edge", {}).get(c)
+        if not (x and e):
             rows.append([c] + ["no figures"] * 7)
             continue
-        beyond = k["ckl_fall_delay_ns"] - k["ckc_rise_delay_ns"] + 0.25 + x["delay_ns"]
         ron = max(x["ron_p_ohm"], x["ron_n_ohm"])
-        rows.append([c, f(x["ron_p_ohm"]), f(x["ron_n_ohm"]), f(x["ru1_kohm"]), f(x["ron_ru1_pct"], 3), f(x["delay_ns"], 2),
-                     f(beyond, 2), ", ".join(status(ok) for ok in (ron <= 252, x["ron_ru1_pct"] <= 0.1, beyond <= 2))])
-    table(["Corner", "ron_p (ohm)", "ron_n (ohm)", "Ru1 (kOhm)", "Ron / Ru1 (%)", "sel to output (ns)",
-           "Delay beyond T/2 (ns)", "Status (252 ohm, 0.1 %, 2 ns)"], rows)
+        rows.append([c, f(x["ron_p_ohm"]), f(x["ron_n_ohm"]), f(x["ru1_kohm"]), f(x["ron_ru1_pct"], 3),
+                     f(e["charge_aC"], 2), f(e["ckd_delay_ns"], 2),
+                     ", ".join(status(ok) for ok in (ron <= 252, x["ron_ru1_pct"] <= 0.1, e["charge_aC"] <= 5,
+                                                     e["ckd_delay_ns"] <= 1))])
+    table(["Corner", "ron_p (ohm)", "ron_n (ohm)", "Ru1 (kOhm)", "Ron / Ru1 (%)", "Edge charge, largest unit (aC)",
+           "ckd to unit current (ns)", "Status (252 ohm, 0.1 %, 5 aC, 1 ns)"], rows)
 
 
 def clkgen(d):
-    names = ("ckc_rise_delay_ns", "ckc_fall_delay_ns", "ckl_rise_delay_ns", "ckl_fall_delay_ns",
-             "ckc_rise_ns", "ckc_fall_ns", "ckl_rise_ns", "ckl_fall_ns")
+    names = ("ckc_rise_delay_ns", "ckc_fall_delay_ns", "ckd_rise_delay_ns", "ckd_fall_delay_ns", "break_lead_ns",
+             "break_ns", "ckc_rise_ns", "ckc_fall_ns", "ckd_rise_ns", "ckd_fall_ns", "ckm_rise_ns")
     rows = []
     for c in CORNERS:
         k = d.get("clkgen", {}).get(c)
         rows.append([c] + ([f(k[n], 2) for n in names] if k else ["no figures"] * len(names)))
-    table(["Corner", "ckc rise delay", "ckc fall delay", "ckl rise delay", "ckl fall delay", "ckc rise", "ckc fall",
-           "ckl rise", "ckl fall"], rows)
+    table(["Corner", "ckc rise delay", "ckc fall delay", "ckd rise delay", "ckd fall delay", "ckm lead on ckd",
+           "break", "ckc rise", "ckc fall", "ckd rise", "ckd fall", "ckm rise"], rows)
 
 
 def ladder(d):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tables of the transistors' and the model's harmonics from the logs of benches/harmonics.py.
 
-Usage: tools/spectrum_table.py [RUN_FOLDER] [--bench spectrum|harmonics]
+Usage: tools/spectrum_table.py [RUN_FOLDER] [--bench spectrum|harmonics|harmonics_skew|harmonics_tight]
 
 RUN_FOLDER holds spec/BENCH/CORNER/command.log for each corner: build/spectrum for `make
 spectrum` (doc/harmonics.md), build/signoff/moodsm for the harmonics bench in CI. The transistors
@@ -20,6 +20,7 @@ ROWS = {
     "harmonics": HARMONICS + [("SNDR of the fit, to 150 kHz (dB)", "sndr_fit_db"),
                               ("Noise 1 to 4 MHz (dB)", "noise_1_4mhz_db"), ("Noise 4 to 8 MHz (dB)", "noise_4_8mhz_db")],
 }
+ROWS["harmonics_skew"] = ROWS["harmonics_tight"] = ROWS["harmonics"]
 
 
 def figures(log):
