@@ -107,7 +107,8 @@ harmonics-skew harmonics-tight: harmonics-%: netlist logic model layout
 # A DAC cell variant with a known imbalance (VARIANT=tests/cases/NAME.patch) is built and run at tt
 # in a copy of the tree outside the repository, and recorded as tests/cases/harmonics_variant_tt.json
 # with the name of its patch. The model must follow it, since the variant makes the harmonic that
-# the DAC edge charge in the model stands for.
+# the DAC edge charge in the model stands for. The variant is built to miss the harmonics row, so
+# signoff sim's status is printed and not obeyed; the recording refuses a run that did not finish.
 VARIANT_DIR ?= /tmp/moodsm-harmonics-variant
 
 .PHONY: harmonics-variant
@@ -116,7 +117,7 @@ harmonics-variant:
 	$(PYTHON) tools/record_harmonics_case.py --copy $(VARIANT) $(VARIANT_DIR)
 	$(MAKE) -C $(VARIANT_DIR) netlist logic model layout
 	cd $(VARIANT_DIR) && signoff sim sweeps/harmonics.toml harmonics --corner tt --out build/harmonics-run \
-	  > build/harmonics-run.log 2>&1 || { tail -20 build/harmonics-run.log; exit 1; }
+	  > build/harmonics-run.log 2>&1; echo "signoff sim exited with $$?"; grep "^row " build/harmonics-run.log || true
 	$(PYTHON) tools/spectrum_table.py $(VARIANT_DIR)/build/harmonics-run --bench harmonics
 	$(PYTHON) tools/record_harmonics_case.py --variant $(VARIANT) $(VARIANT_DIR)/build/harmonics-run
 

@@ -194,8 +194,8 @@ ccharge2_6 charge2_6 0 1n
 scharge2_6 charge2_6 0 clear 0 clear_switch
 
 * SOLVER
-* reltol 3e-5 with a 0.5 ns ceiling reads each unit's charge within 0.5 aC of a 10 ps ceiling, for a
-* sixth of its CPU (doc/notes/dac-edge-charge-deck.md)
+* reltol 3e-5 with a 0.5 ns ceiling reads each unit's charge within 0.3 aC of a 10 ps ceiling, for a
+* tenth of its CPU (doc/notes/dac-edge-charge-deck.md)
 .option klu reltol=3e-5
 
 .control

@@ -7,9 +7,14 @@ from moodsm import agreement
 # `make model` builds. Whether the runs are of the circuit that CI signs off is checked after
 # signoff run, by tools/harmonics_cases.py.
 
-# Listed on signoff/pending (model-noise-shaping-ff): at ff the model's shaped noise parts from the
-# transistors' by 2.82 dB.
-NOISE_MISSES = {"ff"}
+# Listed on signoff/pending (harmonics-tt-inverted-half): at tt the transistors' inverted half
+# parts from a sine for about 140 cycles, and the fit reads HD2 -50.1 dBc.
+HARMONIC_MISSES = {"tt"}
+
+
+def listed(corners, misses):
+    return [pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason="listed on signoff/pending"))
+            if corner in misses else corner for corner in corners]
 
 
 @pytest.fixture(scope="module")
@@ -19,22 +24,20 @@ def comparisons(tmp_path_factory):
             for corner in agreement.CORNERS}
 
 
-@pytest.mark.parametrize("corner", agreement.CORNERS)
+@pytest.mark.parametrize("corner", listed(agreement.CORNERS, HARMONIC_MISSES))
 def test_transistor_harmonics_are_under_the_limit(comparisons, corner):
     hd2, hd3 = comparisons[corner].fits[0].dbc[:2]
     assert max(hd2, hd3) <= agreement.HARMONIC_DBC
 
 
-@pytest.mark.parametrize("corner", agreement.CORNERS)
+@pytest.mark.parametrize("corner", listed(agreement.CORNERS, HARMONIC_MISSES))
 def test_model_harmonics_follow_the_recorded_transistor_run(comparisons, corner):
     gap = comparisons[corner].harmonic_gap_dbc
     assert gap <= agreement.HARMONIC_GAP_DBC, (
         f"the model's harmonics part from the recorded transistor run by {gap:.2f} dBc at {corner}")
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason="listed on signoff/pending"))
-    if corner in NOISE_MISSES else corner for corner in agreement.CORNERS])
+@pytest.mark.parametrize("corner", agreement.CORNERS)
 def test_model_noise_shaping_follows_the_recorded_transistor_run(comparisons, corner):
     gap = comparisons[corner].ntf_gap_db
     assert gap <= agreement.NTF_GAP_DB, (

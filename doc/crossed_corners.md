@@ -182,6 +182,30 @@ Failures).
 Bench dacsw. The delay beyond T/2 also takes the ckl fall delay and the ckc rise delay of the
 clkgen run at the same crossing, and 0.25 ns of bridges.
 
+### Retimed DAC units
+
+The DAC units were retimed at their switches after this sweep (doc/notes/dacsw-retime.md), and
+only the dac_edge bench was run again at the ten crossings: `signoff sim sweeps/crossed.toml
+dac_edge --corner ... -j 1`, 2026-12-22, on the schematics of dacsw and clkgen. The dacsw, clkgen
+and kick tables above are of the cell before the retiming, and the delay beyond T/2 is now the
+delay from clk to the units' current, since the logic's selects only have to settle before ckd.
+
+| Corner | Largest DAC1 unit symmetric edge charge (aC) | DAC2 mean (aC) | clk to current (ns) | ckd to current (ns) |
+|---|---|---|---|---|
+| sf_cold | 0.5 | 0.6 | 1.26 | 0.72 |
+| sf_hot | 3.7 | 2.0 | 0.88 | 0.48 |
+| fs_cold | 1.75 | -0.87 | 1.13 | 0.62 |
+| fs_hot | 1.1 | 0.3 | 0.84 | 0.45 |
+| ss_hot | 0.2 | 0.2 | 1.30 | 0.73 |
+| ff_lowvdd | 1.6 | 1.5 | 0.98 | 0.54 |
+| ss_lowrc_cold | 3.79 | 2.2 | 1.37 | 0.78 |
+| ss_lowrc_hot | 3.45 | 2.0 | 0.96 | 0.53 |
+| ff_highrc_cold | 0.25 | 0.4 | 1.02 | 0.56 |
+| ff_highrc_hot | 1.5 | 1.1 | 0.77 | 0.42 |
+
+Every crossing meets the 5 aC of dac_edge_nominal and the 1 ns of dac_delay_ckd, and the delay from
+clk stays within the 2 ns of excess loop delay beyond T/2. Mismatch was not drawn at the crossings.
+
 ### Clock phases
 
 | Corner | ckc rise delay | ckc fall delay | ckl rise delay | ckl fall delay | ckc rise | ckc fall | ckl rise | ckl fall |
