@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -13,6 +14,7 @@ SETTLE = 64
 TARGET = 20e3
 LEVEL_DBFS = -3.0
 SEEDS = range(1, 11)          # the corner run's own mismatch samples
+SAMPLE_WORKERS = 3            # samples run side by side, each in a process of its own
 
 
 def stimulus(env, points, parameters, rotate, seed=None):
@@ -84,21 +86,14 @@ def corner_run(env, folder):
 
     corner_header = pathlib.Path(env["header"]).read_text()
     samples, samples_cpu = {}, 0.0
-    for seed in SEEDS:
-        sample_folder = folder / f"sample{seed}"
-        sample_folder.mkdir(parents=True, exist_ok=True)
-        header = sample_folder / "header.spice"
-        header.write_text(blocks.sample_header(corner_header, seed))
-
-        before = model.children_cpu()
-        measured = blocks.sample_measure(sample_folder, header, env["netlist"], env)
-        samples_cpu += model.children_cpu() - before
-
-        merged = blocks.merge_sample(parameters, measured)
-        result, sample_record, tone, cpu = spectrum_of(env, merged, POINTS, 1, sample_folder, "model_dwa", seed)
-        model_cpu += cpu
-        samples[seed] = {"sndr_db": result.sndr_db, "sfdr_dbc": result.sfdr_dbc,
-                         "hd_max_dbc": largest_harmonic(measure.code_to_fs(sample_record.codes[SETTLE:]), tone)}
+    # Each worker process times its own children, so the CPU of one sample is not mixed with another's.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=SAMPLE_WORKERS) as pool:
+        jobs = [pool.submit(corner_sample, env, parameters, corner_header, folder, seed) for seed in SEEDS]
+        for job in jobs:
+            seed, figures, blocks_cpu_sample, cpu = job.result()
+            samples[seed] = figures
+            samples_cpu += blocks_cpu_sample
+            model_cpu += cpu
 
     print_nominal(env, parameters, rotated, record)
     print(f"sndr_samples_min_db = {worst(samples, 'sndr_db', min):.2f}")
@@ -110,6 +105,25 @@ def corner_run(env, folder):
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"samples_cpu_s = {samples_cpu:.1f}")
     print(f"model_cpu_s = {model_cpu:.1f}")
+
+
+def corner_sample(env, parameters, corner_header, folder, seed):
+    """One of the corner run's own mismatch samples: the block runs that mismatch moves, then the
+    rotated record with the corner's other parameters. Returns its figures and CPU."""
+    sample_folder = folder / f"sample{seed}"
+    sample_folder.mkdir(parents=True, exist_ok=True)
+    header = sample_folder / "header.spice"
+    header.write_text(blocks.sample_header(corner_header, seed))
+
+    before = model.children_cpu()
+    measured = blocks.sample_measure(sample_folder, header, env["netlist"], env)
+    blocks_cpu = model.children_cpu() - before
+
+    merged = blocks.merge_sample(parameters, measured)
+    result, sample_record, tone, cpu = spectrum_of(env, merged, POINTS, 1, sample_folder, "model_dwa", seed)
+    figures = {"sndr_db": result.sndr_db, "sfdr_dbc": result.sfdr_dbc,
+               "hd_max_dbc": largest_harmonic(measure.code_to_fs(sample_record.codes[SETTLE:]), tone)}
+    return seed, figures, blocks_cpu, cpu
 
 
 def print_nominal(env, parameters, rotated, record):

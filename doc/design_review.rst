@@ -5,7 +5,8 @@ The plan of moodsm was reviewed before design began, again for the common-mode l
 point, and once more after the first whole-modulator landing (L1 to L5); X1 to X5 are the cases
 that failed at the crossed corners (doc/crossed_corners.md), and F1 and F2 were found when the
 logic went through the stock flow. S6, S12 and S15 come from the review of the signed-off
-design, and H1 to H4 were found while mending S15. Each finding below was shown with a
+design, H1 to H4 were found while mending S15, and T1 to T5 come from the review after
+the harmonic fix. Each finding below was shown with a
 failing case and fixed in the plan or the circuit, or, where the Fix column says so, listed on
 signoff/pending. The last column names the test or run of this project that covers it. Runs are
 ``signoff run signoff/moodsm.toml`` unless a unit test or another run is named.
@@ -188,12 +189,12 @@ signoff/pending. The last column names the test or run of this project that cove
        delay that the loop coefficients allow beyond T/2. The two figures come from different
        corners and were never simulated together.
      - Margin
-     - None in the circuit. The flow keeps 1.5 ns for clock-to-output (0.12 ns of setup slack
-       at slow with the 5 % derate). With nominal parameters the model's SQNR stays within
-       0.4 dB for DAC delays of 1 to 4 ns after the falling edge. Listed on signoff/pending
-       (logic-dac-delay-budget).
-     - flow_setup_slack; the model bench, whose DAC delay is the clock generator's and the
-       switch's from its block runs.
+     - The DAC units now retime sel on ckd (T1), so the logic's clock-to-output only has to
+       settle before the next ckd. The delay from clk's fall to the units' current is 0.97,
+       1.38 and 0.77 ns at tt, ss and ff and 1.37 ns at most at the crossed corners
+       (doc/crossed_corners.md, Retimed DAC units), within the 2 ns beyond T/2.
+     - dac_delay_ckd in ``signoff run signoff/dacsw.toml``; the model bench's DAC delay from its
+       block runs; flow_setup_slack.
    * - F2
      - rst_n reaches every register of the logic without a synchroniser, and its source is
        asynchronous. The flow's input budget for it holds only if it is retimed to the rising
@@ -218,8 +219,9 @@ signoff/pending. The last column names the test or run of this project that cove
        scatter figures stay on signoff/pending (crossed-quantizer-scatter) marked as mostly the
        bench's.
      - The harmonics bench at tt, ss and ff (``make harmonics-corners``, doc/harmonics.md),
-       whose transistor harmonics follow the model's within -98 dBc in band; the side-by-side
-       runs in the note.
+       whose transistor harmonics follow the model's within -88.3 dBc in band at ss and ff on
+       the retimed circuit (tt is listed on signoff/pending, harmonics-tt-inverted-half); the
+       side-by-side runs in the note.
    * - S12
      - model_agreement compares DC means only. A model with Rz halved and both GBWs divided by
        three still agreed within 0.095 % FS while its SNDR fell by 6.5 dB.
@@ -229,10 +231,10 @@ signoff/pending. The last column names the test or run of this project that cove
        model_noise_shaping holds their shaped noise at 1 to 4 and 4 to 8 MHz within 2 dB, a
        figure that follows the loop's noise transfer function.
      - model_harmonics and model_noise_shaping in ``make harmonics-corners`` (doc/harmonics.md:
-       2.8 dB at ff, over the 2 dB, listed on signoff/pending as model-noise-shaping-ff). In CI,
+       noise gaps 0.91, 0.43 and 0.97 dB at tt, ss and ff on the retimed circuit). In CI,
        tests/test_model_agreement.py holds the model to the recorded runs at tt, ss and ff with
-       the same limits, ff's noise shaping as a listed expected failure; the planted fault
-       model_rz_halved (Rz halved in the model) fails it by 7.6 dB at tt and 4.0 dB at ss.
+       the same limits; the planted fault model_rz_halved (Rz halved in the model) fails it by
+       7.1, 4.8 and 15.4 dB at tt, ss and ff.
    * - S15
      - A 4096-cycle transistor sine at -3 dBFS read SNDR 70.3 dB (HD2 -72 dBc) at tt, 67.5 dB
        (HD2 -69 dBc) at ss and 77.4 dB (HD4 -81 dBc) at ff; the model gave 81.6 to 88.7 dB. The
@@ -241,8 +243,10 @@ signoff/pending. The last column names the test or run of this project that cove
      - The cause is the DAC switch cell (H1 below) together with the solver (S6). The cell is
        mended, the remaining edge charge of each DAC unit is a model parameter from a block run
        at the same corner, and the harmonics row holds HD2 and HD3 of a transistor sine to
-       -85 dBc: -98.7, -92.8 and -97.5 dBc at tt, ss and ff. No coherent transistor spectrum of
-       the mended circuit exists yet: ``make spectrum`` needs about 24,000 s of CPU a corner and
+       -85 dBc: -98.7, -92.8 and -97.5 dBc at tt, ss and ff before the retiming of T1, and -90.2
+       and -101.3 dBc at ss and ff after it, while tt then read -50.1 dBc from a part of its
+       inverted half that is not explained (signoff/pending, harmonics-tt-inverted-half). No
+       coherent transistor spectrum of the mended circuit exists yet: ``make spectrum`` needs about 24,000 s of CPU a corner and
        was stopped (signoff/pending, make-spectrum).
      - ``make harmonics-corners`` (doc/harmonics.md); in CI, the recorded runs through
        tests/test_model_agreement.py and tools/harmonics_cases.py, which fails when the circuit
@@ -265,20 +269,20 @@ signoff/pending. The last column names the test or run of this project that cove
      - With the kit's mismatch a single DAC1 unit's edge charge ranges from -107 to +98 aC. In
        the model with ten samples' charges at tt, HD2 reads -83.6 dBc in one sample.
      - Misses -85 dBc of HD2 in one sample of ten; the sfdr and sndr limits hold
-     - Not mended; listed on signoff/pending (dacsw-mismatch-isi). Larger gate-driver pull-ups
-       would cut the spread but upset the delay balance of H1.
-     - sfdr over the model bench's ten mismatch samples, each with its block runs' charges:
-       82.93 dBc at worst; the HD2 table in doc/notes/hunt-dac-edge-charge.md.
+     - Mended by the retiming of T1: sigma 4.2, 6.4 and 3.8 aC a unit over ten samples at tt, ss
+       and ff on the schematic (``signoff run signoff/dacsw.toml``).
+     - T1.
    * - H3
      - The DAC switches' sel comes from XSPICE bridges with equal rise and fall. A logic output
        whose edges differ by a few ps adds an edge charge of the H1 kind.
      - May cost HD2
-     - Not simulated; listed on signoff/pending (dac-sel-edge-skew).
-     - None yet.
+     - Mended by the retiming of T1; see T2.
+     - T2.
    * - H4
      - The harmonics bench needs the default charge tolerance, which takes about 2.7 times the
        time points of the sign-off settings: the two halves took 7,461, 7,747 and 6,850 s of CPU
-       at tt, ss and ff (make harmonics-corners), where the whole of CI should take under 9,000 s.
+       at tt, ss and ff (make harmonics-corners), and 5,467, 6,112 and 5,187 s on the retimed
+       circuit, where the whole of CI should take under 9,000 s.
      - CI time
      - The bench records 1,152 cycles as two half records side by side, the tone plain and
        inverted, read together by one fit, so that its wall time is that of one 640-cycle run.
@@ -287,3 +291,62 @@ signoff/pending. The last column names the test or run of this project that cove
        to the recorded runs of ``make harmonics-corners``, pinned to the circuit by a digest.
        Listed on signoff/pending (harmonics-in-ci).
      - .ci/run prints its CPU (GNU time); the README records it.
+   * - T1
+     - The mended cell cancelled its edge charge only at nominal. With the kit's mismatch a DAC1
+       unit's symmetric edge charge ranged from -85 to +116 aC at tt (sigma about 45 aC), and one
+       of ten model samples read HD2 -83.6 dBc. The timing devices were near minimum size, and
+       mismatch ran at tt only.
+     - Costs the harmonics budget over mismatch
+     - dacsw retimes sel in a master-slave latch on ckd, a DAC phase from clkgen. The slave's
+       complementary outputs drive both switch sides through the same gates, NAND(ckm, q) to the
+       PMOS and NOR(ckmb, q) to the NMOS, so the two sides are mirror images by construction. ckm,
+       shared by all fourteen units, opens every switch while ckd moves the latches and closes
+       them together (doc/notes/dacsw-retime.md). On the schematic a DAC1 unit's symmetric edge
+       charge is at most 3.0 aC without mismatch, and sigma 4.2, 6.4 and 3.8 aC a unit over ten
+       samples at tt, ss and ff (21.95 aC at worst, ss), against 25 aC. The model bench's ten
+       samples at each corner read the largest in-band harmonic at -94.26, -84.75 and -101.6 dBc
+       at tt, ss and ff. At ss it is HD5 of one sample, the model's own odd-harmonic pattern
+       there, and it misses -85 dBc (signoff/pending, moodsm:spec:harmonics_samples).
+     - ``signoff run signoff/dacsw.toml`` (dac_edge_nominal; the locked dac_edge_charge over ten
+       samples at tt, ss and ff, on the schematic until dacsw is drawn); harmonics_samples,
+       sndr_samples and sfdr_samples of the model bench at every corner.
+   * - T2
+     - The switches' sel came from bridges with equal edges. The kit's dfxtp_1 at tt has
+       clock-to-Q rise 4 to 24 ps slower than fall, and selects whose rising edges came 25 ps late
+       gave HD2 -72.9 dBc at tt on the modulator, against -103 dBc with equal edges.
+     - Fails the sfdr limit with real logic
+     - The retiming of T1. sel only has to settle before ckd falls, and the logic is clocked by
+       ckd, so its clock-to-output no longer adds to the loop delay. In the dac_sel deck a DAC1
+       unit's charge moves by 0.08 aC at most when sel comes from the kit's dfxtp_1 with 9 fF or
+       has rise and fall 25 ps apart. On the modulator at tt, selects with 25 ps late rising edges
+       read HD2 -50.1 dBc, as the run with equal edges does, but both figures are set by a part
+       of tt's inverted half that neither run explains (signoff/pending,
+       harmonics-tt-inverted-half), so the 3 dB comparison is not shown on the modulator
+       (harmonics-skew-modulator).
+     - dac_sel_edge in ``signoff run signoff/dacsw.toml``; ``make harmonics-skew``
+       (doc/harmonics.md).
+   * - T3
+     - The model agreement compared harmonic magnitudes against the -85 dBc that the transistors
+       meet, so a model without the edge charge passed it.
+     - The model's edge charge was unchecked
+     - The agreement compares complex amplitudes. A recorded case of a cell variant whose op-side
+       make device is half width (tests/cases/dacsw_op_make_half.patch, -71.1 aC a DAC1 unit at
+       tt) holds the model to a large edge charge.
+     - The planted fault model_no_edge_charge (the model without the edge charge), caught by
+       tests/test_model_agreement.py against tests/cases/harmonics_variant_tt.json
+       (``make harmonics-variant``).
+   * - T4
+     - The recorded runs' digest left out the corner header, the kit's model files and the
+       simulator's version, and hashed the tree at recording time rather than the run's decks.
+     - A changed kit or corner would pass against old runs
+     - The digest is computed from the run folder's own decks and covers the cells, the header,
+       every kit file that the header includes, the modulator, the decks and ngspice's version.
+       ``make harmonics-corners`` was rerun on the retimed circuit and its cases recorded again.
+     - tools/harmonics_cases.py in CI.
+   * - T5
+     - The harmonics decks' solver was chosen because it matched the model, and no run showed the
+       figures converged.
+     - The figures the model is held to may be the solver's
+     - Not done. The tight run needs about 400 minutes and was not run (signoff/pending,
+       harmonics-tight).
+     - ``make harmonics-tight`` (doc/harmonics.md).

@@ -16,13 +16,15 @@ scale, from a 1.62 to 1.98 V supply over -40 to 85 C.
 
 Both integrators are active-RC around a fully differential two-stage op-amp (PMOS-input folded
 cascode, Miller-compensated second stage with a nulling resistor, resistive-sense CMFB). The
-comparators decide on the rising clock edge, the logic registers on the falling edge, and both NRZ
-DACs switch half a period later. The resistor Rz in series with C2 cancels that half-period delay.
+comparators decide on the rising clock edge. The logic and every DAC unit register on ckd, a
+phase of the falling edge from the clock generator, so both NRZ DACs switch half a period plus
+about 1 ns after the decision, all units at once from a shared make enable. The resistor Rz in
+series with C2 cancels that delay.
 
 ## Results
 
 The table is spec/table.md of `signoff run signoff/moodsm.toml` in `.ci/run` on a clean clone of
-commit d57f248 (2026-12-21), with a column added for the view that each row is judged on. int1 is
+commit 31d8513 (2026-12-22), with a column added for the view that each row is judged on. int1 is
 simulated from its extracted layout in every transistor run of that configuration, and every other
 cell from its schematic with junction areas and estimated wire loads. signoff's status says "on the
 schematic" for these mixed netlists. The SNDR and SFDR rows are the model's; the transistors' own
@@ -32,52 +34,65 @@ harmonics are below.
 |---|---|---|---|---|---|---|
 | Mean code error at +-0.5 FS, 128 cycles after 32 | at most 1 | 0.2232 | % FS | tt dcin=0.5 | transistors | met |
 | Mean code error at +-0.5 FS with device mismatch | at most 1 | 0.2232 | % FS | tt dcin=-0.5 sample 1 | transistors | met |
-| Fitted amplitude error of a -3 dBFS 125 kHz sine | at most 1 | 0.1274 | % FS | tt | transistors | met |
-| Supply current at typical, references excluded | at most 1.5 | 0.7615 | mA | tt dcin=0.0 | transistors | met |
-| Mean code of model and transistors at three DC inputs | at most 0.5 | 0.0801 | % FS | tt dcin=0.5 | model against transistors | met |
+| Fitted amplitude error of a -3 dBFS 125 kHz sine | at most 1 | 0.0444 | % FS | tt | transistors | met |
+| Supply current at typical, references excluded | at most 1.5 | 0.8291 | mA | tt dcin=0.0 | transistors | met |
+| Mean code of model and transistors at three DC inputs | at most 0.5 | 0.1323 | % FS | tt dcin=0.5 | model against transistors | met |
 | Input-referred noise, 10 Hz to 125 kHz (.noise estimate) | at most 30 | 22.382 | uVrms | ff | transistors | met |
-| First op-amp phase margin with its integrator load | at least 55 | 68.931 | deg | ff | transistors | met |
-| First op-amp common-mode loop phase margin | at least 45 | 59.643 | deg | ff | transistors | met |
-| Second op-amp phase margin with its integrator load | at least 55 | 69.23 | deg | ss | transistors | met |
-| Second op-amp common-mode loop phase margin | at least 45 | 54.575 | deg | ff | transistors | met |
+| First op-amp phase margin with its integrator load | at least 55 | 68.884 | deg | ff | transistors | met |
+| First op-amp common-mode loop phase margin | at least 45 | 59.637 | deg | ff | transistors | met |
+| Second op-amp phase margin with its integrator load | at least 55 | 69.101 | deg | ss | transistors | met |
+| Second op-amp common-mode loop phase margin | at least 45 | 54.614 | deg | ff | transistors | met |
 | Bias generator settling after a supply ramp | at most 20 | 0.31 | us | ss ramp_us=1 | transistors | met |
-| SNDR at -3 dBFS, noise included | at least 78 | 82.87 | dB | ss | model | met |
-| In-band SFDR at -3 dBFS with the drawn DAC array's mismatch | at least 80 | 82.93 | dBc | tt sample 2 | model | met |
-| Stretch: SFDR gain of rotation over fixed thermometer order, same errors | at least 20 | -4.93 | dB | tt sample 2 | model | missed (stretch, listed on signoff/pending) |
-| Stretch: SNDR at -3 dBFS at typical | at least 82 | 85.75 | dB | tt | model | met (stretch) |
+| SNDR at -3 dBFS, noise included | at least 78 | 83.6 | dB | ss | model | met |
+| In-band SFDR at -3 dBFS with the drawn DAC array's mismatch | at least 80 | 94.03 | dBc | tt sample 6 | model | met |
+| Stretch: SFDR gain of rotation over fixed thermometer order, same errors | at least 20 | 1.13 | dB | tt sample 8 | model | missed (stretch, listed on signoff/pending) |
+| Stretch: SNDR at -3 dBFS at typical | at least 82 | 85.89 | dB | tt | model | met (stretch) |
 | Self-checking bench failures of the rotation logic | at most 0 | 0 | | | RTL, Verilator | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | | | RTL, Icarus | met |
-| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | 0.1232 | ns | slow | routed, sky130hd | met |
-| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | 0.3971 | ns | fast | routed, sky130hd | met |
+| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | 0.2225 | ns | slow | routed, sky130hd | met |
+| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | 0.3328 | ns | fast | routed, sky130hd | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | | | routed, sky130hd | met |
+| Worst SNDR over ten mismatch samples at each corner | at least 78 | 80.83 | dB | ss | model | met |
+| Stretch: the same against the architecture's 81 dB budget | at least 81 | 80.83 | dB | ss | model | missed (stretch, listed on signoff/pending) |
+| Worst in-band SFDR over ten mismatch samples at each corner | at least 80 | 85 | dBc | ss | model | met |
+| Largest in-band harmonic over ten mismatch samples at each corner | at most -85 | -84.75 | dBc | ss | model | missed (listed on signoff/pending) |
 
-Both configurations ended SIGNOFF PASS in that run. signoff/int1.toml checks DRC, LVS and pm_int1
-on the extracted int1 alone (78,376 um2). The five planted faults of signoff/moodsm.toml were
-caught: bias_kick_gate (bias_startup), miller_cap_bypass (pm_opamp1), dac2_unit_width (the model's
-sndr), logic_pointer_wrap (logic_bench) and model_rz_halved (the model against the recorded
-transistor harmonics); the layout fault of signoff/int1.toml was caught by LVS. The stretch row
-sfdr_over_thermometer is printed as missed and gates nothing. It stays on signoff/pending with the
-other open items, each with its figure. The datasheet (doc/datasheet.md) has every row at every
-corner, the model's parameters and the plots.
+In that run signoff/int1.toml ended SIGNOFF PASS: it checks DRC, LVS and pm_int1 on the extracted
+int1 alone (78,376 um2), and its layout fault was caught by LVS. signoff/dacsw.toml ended SIGNOFF
+OPEN: the retimed DAC unit is not drawn, and its rows, met on the schematic, stand on
+signoff/pending. signoff/moodsm.toml had every row met or on signoff/pending, but ended SIGNOFF
+FAIL because the planted fault dac2_unit_width did not apply to int2 after Rz and Ru2 were
+re-centred on the shorter loop delay. Its patch was renewed after that run. The other five
+planted faults were caught: bias_kick_gate (bias_startup), miller_cap_bypass (pm_opamp1),
+logic_pointer_wrap (logic_bench), model_rz_halved (the model against the recorded transistor
+harmonics) and model_no_edge_charge (the model against the recorded cell variant). The largest
+harmonic over the model's mismatch samples misses -85 dBc at ss by 0.25 dB, from the model's own
+odd harmonics there. The datasheet (doc/datasheet.md) has every row at every corner, the model's
+parameters and the plots.
 
-Since the DAC block run measures the charge that each DAC1 unit's edge adds with the unit's own
-mismatch, the sfdr row's worst sample fell from 92.34 to 82.93 dBc and the stretch row to
--4.93 dB (doc/notes/hunt-dac-edge-charge.md), and sndr at ss from 83.94 to 82.87 dB.
+Each DAC unit now retimes its select at its own switches (doc/notes/dacsw-retime.md), so the
+sfdr row's worst sample rose from 82.93 to 94.03 dBc, and sndr at ss from 82.87 to 83.60 dB. On
+the schematic a DAC1 unit's symmetric edge charge has a sigma of 4.2 to 6.4 aC over mismatch at
+tt, ss and ff, against 45 aC before.
 
 ### Harmonics on transistors
 
 A whole-modulator sine on transistors, -3 dBFS at 27.34 kHz, read by a fit over two 576-cycle
-halves (`make harmonics-corners`, 2026-12-21, doc/harmonics.md). CI does not rerun it (about
-7,500 s of CPU a corner): it reruns the model on the recorded runs, holds both to the limits, and
-checks that the recorded runs are of the circuit it signs off (tools/harmonics_cases.py, which
-printed this in the same CI run).
+halves (`make harmonics-corners` on the retimed circuit, 2026-12-22, doc/harmonics.md). CI does
+not rerun it (5,200 to 6,100 s of CPU a corner): it reruns the model on the recorded runs, holds
+both to the limits, and checks that the recorded runs are of the circuit it signs off
+(tools/harmonics_cases.py, run on the same CI run's folder after it ended).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| HD2, transistors / model (dBc) | -105.7 / -101.7 | -99.8 / -95.0 | -101.6 / -108.5 | transistors <= -85 |
-| HD3, transistors / model (dBc) | -98.7 / -95.5 | -92.8 / -90.5 | -97.5 / -118.9 | transistors <= -85 |
-| Largest in-band gap, model against transistors (dBc) | -101.9 | -102.4 | -98.2 | <= -85 |
-| Gap in shaped noise (dB) | 0.57 | 0.56 | 2.82 (listed on signoff/pending) | <= 2 |
+| HD2, transistors / model (dBc) | -50.1 / -106.6 | -102.8 / -97.4 | -109.3 / -112.0 | transistors <= -85 |
+| HD3, transistors / model (dBc) | -54.1 / -93.9 | -90.2 / -92.7 | -101.3 / -102.3 | transistors <= -85 |
+| Largest in-band complex gap, model against transistors (dBc) | -50.1 | -88.3 | -94.2 | <= -85 |
+| Gap in shaped noise (dB) | 0.91 | 0.43 | 0.97 | <= 2 |
+
+At tt the inverted half parts from a sine for about 140 cycles, and the fit turns that into the
+tt column's harmonics. The cause is not found; CI holds tt as an expected failure and the item is
+on signoff/pending (harmonics-tt-inverted-half).
 
 ## Views
 
@@ -102,8 +117,10 @@ runs each block's shortest bench at ten crossed corners (doc/crossed_corners.md)
 model-sweep` runs the model over the coefficient scaling, RC, threshold errors and DAC delay
 (doc/model_sweep.md), and `make cpu-compare` times the 160-cycle dc run against the first
 landing's (CPU time, below). `make harmonics-corners` runs the harmonics bench at tt, ss and ff
-(about 22,500 s of CPU, doc/harmonics.md), and `make harmonics-case` then writes each corner's
-run into tests/cases/, which CI holds the model to. `make
+(about 17,000 s of CPU, doc/harmonics.md), and `make harmonics-case` then writes each corner's
+run into tests/cases/, which CI holds the model to. `make harmonics-skew` runs it at tt with late
+rising selects, `make harmonics-tight` with a tighter solver, and `make harmonics-variant
+VARIANT=tests/cases/NAME.patch` runs a cell variant in a copy of the tree and records it. `make
 spectrum` runs 4096 transistor cycles at each corner beside the model (about 24,000 s of CPU a
 corner; not yet run to the end). `make layout-plot` draws doc/img/int1_layout.png from the built
 GDS.
@@ -150,7 +167,7 @@ The picture is drawn by tools/plot_layout.py from build/gds/int1.gds (`make layo
 | flow/ | configuration, constraints and script of the stock OpenROAD flow |
 | benches/ | ngspice decks, the dc, sine, kick, model, harmonics, logic and flow command benches, and the block decks of the crossed corners |
 | moodsm/ | measurement code (means, sine fit, offset and gain, decisions, spectra, the harmonic fit), the model's block runs and runner, with tests in tests/ |
-| signoff/ | the two configurations (moodsm, int1), their copies of the locked limits, and the pending list |
+| signoff/ | the three configurations (moodsm, int1, dacsw), their copies of the locked limits, and the pending list |
 | sweeps/ | crossed.toml, the crossed corners, and harmonics.toml, the transistor sines too long for CI |
 | tests/ | unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | tools/ | the scripts that draw the plots, build the crossed-corner and datasheet tables and time the dc run |
@@ -173,11 +190,15 @@ extracted int1 takes 0.470 of the first landing's. A run of the same script unde
 runs on the machine) gave 0.296 and 0.513. The idd of this design differs because the design
 changed (the drawn int1, the comparator, the DAC switch), not the solver.
 
-The whole of `.ci/run` on a clean clone of d57f248 with 8 cores (2026-12-21) took 1,908 s and
-10,830 s of CPU (GNU time, as .ci/run prints it: 10,715 s user, 115 s system), against an aim of
-9,000 s (signoff/pending, ci-cpu-budget). In that run the 15 dc transistor runs took 274 to 396 s
-of CPU each (4,836 s in all, cpu_s), the 13 model runs' block decks 2,146 s (blocks_cpu_s) and
-their model runs 105 s; signoff's spec stage took 1,346 s and its faults 473 s of wall time. The
-dc bench's own block runs are not timed apart. The harmonics bench's transistor sine would add
-about 22,500 s for tt, ss and ff (doc/harmonics.md), so CI holds the model to its recorded runs
-instead of rerunning it (signoff/pending, harmonics-in-ci).
+The whole of `.ci/run` on a clean clone of 31d8513 with 8 cores (2026-12-22) took 1,887 s and
+11,266 s of CPU (GNU time, as .ci/run prints it: 11,082 s user, 184 s system), against an aim of
+9,000 s (signoff/pending, ci-cpu-budget). Two other ngspice runs shared the machine at nice 10 for
+the whole run, so its wall time is a little long. In that run the 15 dc transistor runs took 262
+to 340 s of CPU each (4,383 s in all, cpu_s). The model bench's block runs took 276 s at the three
+corners, its own thirty mismatch samples 1,896 s (samples_cpu_s) and signoff's ten samples at tt
+1,173 s. The dacsw configuration's 33 dac_edge and 3 dac_sel runs are not timed apart (the deck
+took 30 s of CPU alone at tt). signoff's spec stage of
+signoff/moodsm.toml took 1,565 s of wall time; its tail is the model bench's corner runs, which
+run their ten samples one after another. The harmonics bench's transistor sine would add about
+16,800 s for tt, ss and ff (doc/harmonics.md), so CI holds the model to its recorded runs instead
+of rerunning it (signoff/pending, harmonics-in-ci).

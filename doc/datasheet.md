@@ -13,12 +13,16 @@ harmonics come from the harmonics bench, a whole-modulator sine of 1,152 recorde
 transistors read by a fit, run at tt, ss and ff by `make harmonics-corners` (doc/harmonics.md).
 CI does not rerun it; it holds the model to those recorded runs and checks that they are of the
 circuit it signs off. No SNDR or SFDR of this circuit from a coherent transistor spectrum
-exists yet (signoff/pending, make-spectrum).
+exists yet (signoff/pending, make-spectrum). Each DAC unit retimes its select on the DAC phase ckd
+at its own switches, so the logic's output edges do not reach the feedback charge.
 
-All figures come from one run of `.ci/run` on a clean clone of commit d57f248 on 2026-12-21, in
-which `signoff run signoff/moodsm.toml` and `signoff run signoff/int1.toml` both ended SIGNOFF
-PASS, except where a row or paragraph names another run. The run folders named below lie under
-build/signoff/moodsm/spec/ of that clone.
+All figures come from one run of `.ci/run` on a clean clone of commit 31d8513 on 2026-12-22,
+except where a row or paragraph names another run. In that run `signoff run signoff/int1.toml`
+ended SIGNOFF PASS and `signoff run signoff/dacsw.toml` SIGNOFF OPEN (dacsw is not drawn).
+`signoff run signoff/moodsm.toml` had every row met or listed on signoff/pending, but ended
+SIGNOFF FAIL because the planted fault dac2_unit_width no longer applied to int2 after Rz and Ru2
+were re-centred; its patch was renewed afterwards (Open items). The run folders named below lie
+under build/signoff/moodsm/spec/ of that clone.
 
 ## Operating conditions
 
@@ -51,8 +55,10 @@ build/signoff/moodsm/spec/ of that clone.
 ## Every row at every corner
 
 The table is written by tools/datasheet_tables.py from the run's spec/values.csv. A row with
-several inputs (dcin, ramp_us) shows its worst value at each corner. The mismatch samples run at
-tt. "transistors, int1 extracted" is the whole modulator or a block bench with the extracted int1
+several inputs (dcin, ramp_us) shows its worst value at each corner. signoff's own mismatch
+samples (dc_error_mismatch, sfdr and its stretch row) run at tt. The rows named *_samples are the
+worst of ten mismatch samples that the model bench draws at each corner, each with its own block
+runs. "transistors, int1 extracted" is the whole modulator or a block bench with the extracted int1
 and the other cells from their schematics, which signoff's own table calls "on the schematic".
 The logic and flow rows run once, without a process corner, and stand under tt.
 
@@ -60,56 +66,64 @@ The logic and flow rows run once, without a process corner, and stand under tt.
 |---|---|---|---|---|---|---|
 | dc_error | <= 1 % FS | 0.2232 | 0 | 0.2232 |  | transistors, int1 extracted |
 | dc_error_mismatch | <= 1 % FS |  |  |  | 0.2232 (6) | transistors, int1 extracted |
-| sine_tt | <= 1 % FS | 0.1274 |  |  |  | transistors, int1 extracted |
-| supply_current | <= 1.5 mA | 0.7615 |  |  |  | transistors, int1 extracted |
-| model_agreement | <= 0.5 % FS | 0.0801 | 0.0612 | 0.0191 |  | model against transistors |
+| sine_tt | <= 1 % FS | 0.0444 |  |  |  | transistors, int1 extracted |
+| supply_current | <= 1.5 mA | 0.8291 |  |  |  | transistors, int1 extracted |
+| model_agreement | <= 0.5 % FS | 0.1323 | 0.0346 | 0.03 |  | model against transistors |
 | noise | <= 30 uVrms | 21.54 | 19.85 | 22.38 |  | transistors, int1 extracted |
-| pm_opamp1 | >= 55 deg | 74.15 | 78.41 | 68.93 |  | transistors, int1 extracted |
-| cm_pm_opamp1 | >= 45 deg | 62.52 | 65.63 | 59.64 |  | transistors, int1 extracted |
-| pm_opamp2 | >= 55 deg | 69.54 | 69.23 | 69.88 |  | transistors, int1 extracted |
-| cm_pm_opamp2 | >= 45 deg | 61.13 | 68.48 | 54.57 |  | transistors, int1 extracted |
-| bias_startup | <= 20 us | 0.1675 | 0.31 | 0.05515 |  | transistors, int1 extracted |
-| sndr | >= 78 dB | 85.75 | 82.87 | 86.44 |  | model, from block runs |
-| sfdr | >= 80 dBc |  |  |  | 82.93 (10) | model, from block runs |
-| sfdr_over_thermometer (stretch) | >= 20 dB |  |  |  | -4.93 (10) | model, from block runs |
-| sndr_tt (stretch) | >= 82 dB | 85.75 |  |  |  | model, from block runs |
+| pm_opamp1 | >= 55 deg | 74.1 | 78.37 | 68.88 |  | transistors, int1 extracted |
+| cm_pm_opamp1 | >= 45 deg | 62.51 | 65.63 | 59.64 |  | transistors, int1 extracted |
+| pm_opamp2 | >= 55 deg | 69.46 | 69.1 | 69.89 |  | transistors, int1 extracted |
+| cm_pm_opamp2 | >= 45 deg | 61.17 | 68.54 | 54.61 |  | transistors, int1 extracted |
+| bias_startup | <= 20 us | 0.1675 | 0.31 | 0.05715 |  | transistors, int1 extracted |
+| sndr | >= 78 dB | 85.89 | 83.6 | 86.71 |  | model, from block runs |
+| sfdr | >= 80 dBc |  |  |  | 94.03 (10) | model, from block runs |
+| sfdr_over_thermometer (stretch) | >= 20 dB |  |  |  | 1.13 (10) | model, from block runs |
+| sndr_tt (stretch) | >= 82 dB | 85.89 |  |  |  | model, from block runs |
 | logic_bench | <= 0 | 0 |  |  |  | RTL |
 | logic_reset | <= 0 | 0 |  |  |  | RTL |
-| flow_setup_slack | >= 0 ns | 0.1232 |  |  |  | routed, sky130hd |
-| flow_hold_slack | >= 0 ns | 0.3971 |  |  |  | routed, sky130hd |
+| flow_setup_slack | >= 0 ns | 0.2225 |  |  |  | routed, sky130hd |
+| flow_hold_slack | >= 0 ns | 0.3328 |  |  |  | routed, sky130hd |
 | flow_violations | <= 0 | 0 |  |  |  | routed, sky130hd |
+| sndr_samples | >= 78 dB | 84.63 | 80.83 | 85.81 |  | model, from block runs |
+| sndr_samples_budget (stretch) | >= 81 dB | 84.63 | 80.83 | 85.81 |  | model, from block runs |
+| sfdr_samples | >= 80 dBc | 94.91 | 85 | 101 |  | model, from block runs |
+| harmonics_samples | <= -85 dBc | -94.26 | -84.75 | -101.6 |  | model, from block runs |
 
-Every row is met except the stretch row sfdr_over_thermometer, which gates nothing and is listed on
-signoff/pending with its analysis (doc/notes/model-sfdr-gain-stretch.md).
+Every row is met except harmonics_samples at ss (-84.75 dBc, HD5 of one sample, the model's own
+odd-harmonic pattern at ss) and the stretch rows sfdr_over_thermometer and sndr_samples_budget,
+which gate nothing. All three are listed on signoff/pending with their analysis.
 
 ## Conversion
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Code error at +0.5 FS, plain 128-cycle mean (% FS) | 0.22 | 0.00 | 0.22 | dc |
-| Code error at -0.5 FS (% FS) | 0.00 | 0.00 | 0.00 | dc |
-| Charge-balanced mean at +0.5 FS | 0.49964 | 0.50019 | 0.50025 | dc |
-| Charge-balanced mean at -0.5 FS | -0.49973 | -0.49968 | -0.50027 | dc |
-| Model's charge-balanced mean at +0.5 FS | 0.50045 | 0.50026 | 0.50044 | dc |
-| Model's charge-balanced mean at -0.5 FS | -0.50046 | -0.50030 | -0.50029 | dc |
-| Model against transistors, worst of three inputs (% FS) | 0.080 | 0.061 | 0.019 | dc |
+| Code error at +0.5 FS, plain 128-cycle mean (% FS) | 0.22 | 0.00 | 0.00 | dc |
+| Code error at -0.5 FS (% FS) | 0.00 | 0.00 | 0.22 | dc |
+| Charge-balanced mean at +0.5 FS | 0.49910 | 0.49994 | 0.50009 | dc |
+| Charge-balanced mean at -0.5 FS | -0.49968 | -0.49994 | -0.50048 | dc |
+| Model's charge-balanced mean at +0.5 FS | 0.50043 | 0.50027 | 0.50016 | dc |
+| Model's charge-balanced mean at -0.5 FS | -0.50029 | -0.50029 | -0.50018 | dc |
+| Model against transistors, worst of three inputs (% FS) | 0.132 | 0.035 | 0.030 | dc |
 | Worst code error of 3 mismatch samples at +-0.5 FS (% FS) | 0.22 | | | dc |
-| Op-amp 1 input offset, nominal / mismatch samples 1, 2, 3 (mV) | -0.009 / -1.49, -0.14, -0.09 | -0.006 | -0.022 | dc |
+| Op-amp 1 input offset, nominal / mismatch samples 1, 2, 3 (mV) | -0.009 / -1.49, -0.14, -0.09 | -0.006 | -0.021 | dc |
 | DAC1 gain error, nominal / mismatch samples 1, 2, 3 (%) | -0.058 / -0.043, 0.056, -0.016 | -0.057 | -0.065 | dc |
-| Fitted amplitude error, -3 dBFS at fclk/128 (% FS) | 0.127 | | | sine |
-| Supply current at dcin = 0, references excluded (mA) | 0.762 | 0.506 | 1.170 | dc |
-| int1 gain per period k1, fitted in the run, dcin = 0 | 0.188 | 0.174 | 0.271 | dc |
+| Fitted amplitude error, -3 dBFS at fclk/128 (% FS) | 0.044 | | | sine |
+| Supply current at dcin = 0, references excluded (mA) | 0.829 | 0.564 | 1.271 | dc |
+| int1 gain per period k1, fitted in the run, dcin = 0 | 0.213 | 0.174 | 0.270 | dc |
 | DAC switch on-resistance, worst side (ohm) | 162 | 191 | 151 | dc |
 | Ron over Ru1 (%) | 0.064 | 0.076 | 0.060 | dc |
 
 A 128-cycle plain mean moves in steps of 0.22 % FS, so the dc figures are whole steps. The
 charge-balanced mean corrects the plain mean by int1's output change over the window and by the
-half-period DAC term, and lies within 0.07 % FS of the input at every corner. The dc bench finds
+half-period DAC term, and lies within 0.1 % FS of the input at every corner. At tt, +0.5 FS the
+model reads 0.13 % FS above the transistors: a clocked DAC1 unit delivers about 0.1 % more charge
+a period than the static current that the model's loop deck measures (a scratch run of the DAC
+deck at tt, 2026-12-22). The dc bench finds
 op-amp 1's offset and DAC1's gain apart, from an operating point with a servo on int1's input
 (R7), so that a missed dc_error_mismatch can be traced to one or the other.
 
-The sine run shows int1 at 0.144 V and int2 at 0.186 V differential peak a side. With common mode
-included, int2 reaches 0.338 V from vcm (int2_peak_v), which is the common-mode kick at each
+The sine run shows int1 at 0.145 V and int2 at 0.195 V differential peak a side. With common mode
+included, int2 reaches 0.340 V from vcm (int2_peak_v), which is the common-mode kick at each
 comparator reset (doc/notes/int2-reset-kick.md). The crossed-corner sweep shows that this kick
 moves no decision further than the quantizer does without it (doc/crossed_corners.md).
 
@@ -121,7 +135,8 @@ three inputs of each corner.
 
 model_agreement is judged at the corners. The dc bench's six mismatch runs at tt do not run the
 model: no row reads a model figure there, and the model's own mismatch samples run in the model
-bench.
+bench. The supply current rose from 0.762 to 0.829 mA at tt with the retimed DAC units, which
+clock fourteen latches and their gates every period.
 
 ![Sine run at tt](img/sine_tt.png)
 
@@ -133,28 +148,26 @@ tools/plot_datasheet.py from dc/, both of this run.
 A whole-modulator sine on transistors (int1 extracted), -3 dBFS at 27.34 kHz, two runs of 64
 settling and 576 recorded cycles, the second with the tone inverted, read by one fit after a
 150 kHz low-pass; beside it the model, noiseless, on the same corner's block runs and stimulus.
-From `make harmonics-corners` on 2026-12-21 (doc/harmonics.md), the run that CI holds the model
-to (tests/cases/harmonics_*.json).
+From `make harmonics-corners` on the retimed circuit on 2026-12-22 (doc/harmonics.md), the run
+that CI holds the model to (tests/cases/harmonics_*.json).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| HD2, transistors / model (dBc) | -105.7 / -101.7 | -99.8 / -95.0 | -101.5 / -108.5 | transistors <= -85 |
-| HD3, transistors / model (dBc) | -98.7 / -95.5 | -92.8 / -90.5 | -97.5 / -118.9 | transistors <= -85 |
-| HD4, transistors / model (dBc) | -93.1 / -97.1 | -100.5 / -110.8 | -98.0 / -103.1 | |
-| Largest in-band gap, model against transistors (dBc) | -101.9 | -102.4 | -98.2 | <= -85 |
-| Gap in shaped noise, 1 to 4 and 4 to 8 MHz (dB) | 0.57 | 0.56 | 2.82 | <= 2 |
+| HD2, transistors / model (dBc) | -50.1 / -106.6 | -102.8 / -97.4 | -109.3 / -112.0 | transistors <= -85 |
+| HD3, transistors / model (dBc) | -54.1 / -93.9 | -90.2 / -92.7 | -101.3 / -102.3 | transistors <= -85 |
+| HD4, transistors / model (dBc) | -59.6 / -91.7 | -98.3 / -99.9 | -118.2 / -94.5 | |
+| Largest in-band complex gap, model against transistors (dBc) | -50.1 | -88.3 | -94.2 | <= -85 |
+| Gap in shaped noise, 1 to 4 and 4 to 8 MHz (dB) | 0.91 | 0.43 | 0.97 | <= 2 |
 
-The gap in shaped noise at ff is over its limit and listed on signoff/pending
-(model-noise-shaping-ff); at ss the model has odd harmonics that the transistors lack, so it is
-pessimistic there (model-odd-harmonics-ss). These figures bound the harmonics; the fit does not
-give an in-band SNDR, and no coherent transistor spectrum of the circuit has been run to the end
-(make-spectrum). The SNDR and SFDR figures of this datasheet are the model's.
-
-With the kit's mismatch each DAC unit's switch skews on its own: the charge of one DAC1 unit's
-edge ranges from -107 to +98 aC over ten samples at tt, against 2 aC without mismatch, and the
-model with each sample's charges gives HD2 of -83.6 dBc in one sample and -87.2 to -97.3 dBc in the
-others, with SFDR 83.6 dBc and SNDR 82.5 dB at worst (doc/notes/hunt-dac-edge-charge.md;
-signoff/pending, dacsw-mismatch-isi).
+At ss and ff the transistors' HD2 and HD3 are at or below -90.2 dBc and the model follows them.
+At tt the inverted half parts from a sine for about 140 cycles near the tone's positive peak, and
+the fit turns that into the harmonics in the tt column. Every DAC unit and comparator was found to
+act on its inputs as designed over that stretch, and the cause is not found (signoff/pending,
+harmonics-tt-inverted-half). A cell variant with the op side's make device at half width gives
+HD2 -76.1 dBc on transistors and -78.3 dBc in the model at tt, so the model's edge charge carries
+that harmonic; a model without it fails against the variant. The fit does not give an in-band
+SNDR, and no coherent transistor spectrum of the circuit has been run to the end (make-spectrum).
+The SNDR and SFDR figures of this datasheet are the model's.
 
 ## Model
 
@@ -176,64 +189,81 @@ R2, each DAC unit's resistor and switch, and both op-amps' offsets. An AC run at
 gives each op-amp's gain in place (x/vg), C1, C2 and Rz. A .noise run gives the input noise, and a
 ramp into saturation each way gives each integrator's swing (where the ramp has slowed by 1 %).
 The quantizer deck bisects each comparator's threshold on the real ladder with its clock
-generator and times clk to ckl. The DAC deck toggles all seven DAC1 units and one DAC2 unit every
-period, each on its own switch into a virtual ground at the references' midpoint, and reads the
-delay from sel to a switch's outputs and the charge that each edge of each unit adds beyond its
-static current (a 20 ps step ceiling). The model adds that charge to the integrator's capacitor at
-every edge of that unit, whichever way it goes, which is how the switch cell's remaining
-asymmetry turns into the even harmonics of the transistors (doc/notes/hunt-dac-edge-charge.md).
+generator. The DAC deck (benches/dac_edge.sp) clocks all seven DAC1 and seven DAC2 units from
+clkgen, each on its own switch into a virtual ground at the references' midpoint, raises each
+DAC's selects for two periods, and integrates each unit's differential current. It reads each
+unit's symmetric edge charge (half the sum of the excess charge of its rising and its falling
+edge) and the delay from clk's fall to the units' current, with reltol 3e-5
+(doc/notes/dac-edge-charge-deck.md). The model adds that charge to the integrator's capacitor at
+every edge of that unit, whichever way it goes, which is how a switch cell's asymmetry turns into
+the even harmonics of the transistors (doc/notes/hunt-dac-edge-charge.md).
 The dc, model and harmonics benches make their own block runs with the same code.
 
 | Parameter from block runs | tt | ss | ff |
 |---|---|---|---|
 | Rin a side (kOhm) | 36 | 39.52 | 31.96 |
 | C1 a side (pF) | 7.928 | 8.854 | 7.051 |
-| Op-amp 1 DC gain (V/V) | 3.478e+04 | 5.099e+04 | 1.248e+04 |
+| Op-amp 1 DC gain (V/V) | 3.488e+04 | 5.112e+04 | 1.251e+04 |
 | Op-amp 1 GBW with its load (MHz) | 45.15 | 37.2 | 55.1 |
-| Op-amp 1 offset (uV) | -1.666 | -1.183 | -4.109 |
-| int1 swing, differential (V) | 0.7253 | 0.8512 | 0.5654 |
+| Op-amp 1 offset (uV) | -1.644 | -1.167 | -4.055 |
+| int1 swing, differential (V) | 0.7165 | 0.8451 | 0.5464 |
 | R2 a side (kOhm) | 17.2 | 18.88 | 15.27 |
-| C2 a side (pF) | 3.998 | 4.494 | 3.528 |
-| Rz a side (kOhm) | 11.08 | 12.16 | 9.826 |
-| Op-amp 2 DC gain (V/V) | 2.741e+04 | 4.683e+04 | 7856 |
-| Op-amp 2 GBW with its load (MHz) | 70.16 | 59.82 | 80.35 |
-| int2 swing, differential (V) | 0.6552 | 0.8396 | 0.4816 |
-| DAC delay after the falling edge (ns) | 1.376 | 2.096 | 1.046 |
+| C2 a side (pF) | 3.997 | 4.494 | 3.528 |
+| Rz a side (kOhm) | 11.65 | 12.79 | 10.33 |
+| Op-amp 2 DC gain (V/V) | 2.741e+04 | 4.683e+04 | 7854 |
+| Op-amp 2 GBW with its load (MHz) | 70.14 | 59.79 | 80.32 |
+| int2 swing, differential (V) | 0.6545 | 0.838 | 0.4797 |
+| DAC delay after the falling edge (ns) | 0.9668 | 1.383 | 0.7657 |
 | Input noise to 125 kHz (uVrms) | 21.76 | 20.06 | 22.59 |
-| Charge of a DAC2 unit's edge (aC) | -0.7858 | -4.707 | 3.085 |
+| Charge of a DAC2 unit's edge (aC) | -2.129 | -1.8 | -2 |
 | DAC1 units a side (kOhm) | 252.15 to 252.15 | 276.77 to 276.77 | 223.86 to 223.86 |
-| DAC2 units a side (kOhm) | 355.16 to 355.16 | 386.64 to 386.64 | 317.94 to 317.94 |
-| Charge of a DAC1 unit's edge (aC) | -0.01714 to -0.01714 | -5.8693 to -5.8693 | 6.2394 to 6.2394 |
+| DAC2 units a side (kOhm) | 359.88 to 359.88 | 391.79 to 391.79 | 322.18 to 322.18 |
+| Charge of a DAC1 unit's edge (aC) | -3 to -3 | -2.061 to -2.061 | -1.9 to -1.9 |
 | Largest threshold error, ladder and comparator (mV) | 0.59 | 0.12 | 0.82 |
 
 The parameters are read from model/tt, model/ss and model/ff (model_dwa.params). At the corners the
-units carry no mismatch. Over the ten mismatch samples the DAC1 units scatter by 0.029 % (sigma
-over each sample's mean, averaged over the samples) and the DAC2 units by 0.058 %. The charge of a
-DAC1 unit's edge ranges from -85 to +116 aC over those samples, and its mean over the seven units,
-which is what the loop sees after rotation, from -39.6 to +34.6 aC.
+units carry no mismatch. The DAC delay now runs from clk's fall through ckd to the units'
+current. The symmetric edge charge of a DAC1 unit is 3 aC or less at every corner, and over ten
+mismatch samples on the schematic its sigma is 4.2, 6.4 and 3.8 aC a unit at tt, ss and ff
+(`signoff run signoff/dacsw.toml` in the same CI run), against 45 aC before the retiming.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| SNDR at -3 dBFS near 20 kHz, noise included (dB) | 85.75 | 82.87 | 86.44 | model |
-| In-band SFDR (dBc) | 99.82 | 89.54 | 99.26 | model |
-| int2 peak at the sampling edges, differential (V) | 0.248 | 0.235 | 0.332 | model |
+| SNDR at -3 dBFS near 20 kHz, noise included (dB) | 85.89 | 83.60 | 86.71 | model |
+| In-band SFDR (dBc) | 102.31 | 90.99 | 103.92 | model |
+| Worst SNDR over ten mismatch samples (dB) | 84.63 | 80.83 | 85.81 | model |
+| Worst in-band SFDR over ten mismatch samples (dBc) | 94.91 | 85.00 | 101.02 | model |
+| Largest in-band harmonic over ten mismatch samples (dBc) | -94.26 | -84.75 | -101.60 | model |
+| int2 peak at the sampling edges, differential (V) | 0.251 | 0.242 | 0.313 | model |
 | int1 gain per period k1 | 0.219 | 0.179 | 0.277 | model |
 
-| Mismatch sample at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+| Model bench's mismatch sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 83.30 | 80.77 | 83.78 | 82.05 | 85.65 | 81.02 | 82.32 | 85.11 | 84.27 | 85.11 |
-| SFDR, DWA (dBc) | 87.51 | 82.93 | 90.50 | 85.17 | 101.38 | 84.08 | 85.46 | 98.61 | 91.00 | 97.92 |
-| SFDR, thermometer order (dBc) | 81.46 | 88.11 | 85.20 | 84.75 | 85.93 | 85.74 | 84.51 | 92.87 | 83.93 | 91.60 |
-| SFDR gain over thermometer order (dB) | 5.68 | -4.93 | 5.74 | -0.14 | 14.29 | -1.67 | 0.82 | 6.29 | 7.73 | 13.03 |
+| SNDR at tt (dB) | 85.52 | 85.31 | 85.42 | 85.62 | 84.88 | 84.63 | 85.75 | 85.37 | 85.24 | 84.84 |
+| SNDR at ss (dB) | 83.16 | 83.17 | 82.28 | 83.97 | 82.65 | 80.83 | 83.48 | 81.37 | 82.31 | 83.29 |
+| SNDR at ff (dB) | 86.40 | 86.44 | 86.29 | 86.63 | 86.41 | 85.93 | 86.18 | 85.96 | 86.21 | 85.81 |
+| Largest harmonic at tt (dBc) | -102.37 | -98.55 | -96.14 | -103.71 | -95.98 | -94.26 | -102.84 | -95.64 | -97.54 | -96.02 |
+| Largest harmonic at ss (dBc) | -92.83 | -91.77 | -85.72 | -96.50 | -88.54 | -84.75 | -96.03 | -87.28 | -91.88 | -89.79 |
+| Largest harmonic at ff (dBc) | -101.60 | -101.96 | -102.97 | -107.14 | -103.65 | -104.91 | -103.43 | -102.01 | -104.03 | -102.15 |
+
+The model bench's samples (seeds 1 to 10 of its own) rerun the loop, quantizer and DAC decks with
+mismatch at the corner and keep the corner's other block runs. At ss the largest harmonic of
+samples 3 and 6 is HD5 of the tone (101 kHz), where the model at ss makes odd harmonics that the
+transistors do not show on the harmonics bench (signoff/pending, model-odd-harmonics-ss).
+
+| signoff's mismatch sample at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | 85.53 | 85.20 | 85.12 | 85.54 | 85.67 | 84.43 | 85.18 | 84.90 | 85.49 | 85.18 |
+| SFDR, DWA (dBc) | 98.38 | 97.77 | 95.44 | 101.24 | 102.48 | 94.03 | 101.16 | 95.11 | 97.70 | 98.10 |
+| SFDR, thermometer order (dBc) | 82.70 | 86.81 | 85.38 | 84.25 | 87.17 | 90.16 | 85.82 | 93.34 | 85.74 | 92.15 |
+| SFDR gain over thermometer order (dB) | 18.01 | 13.73 | 8.40 | 18.65 | 11.26 | 5.20 | 15.85 | 1.13 | 12.85 | 10.85 |
 
 Each run is 65536 cycles at -3 dBFS on prime bin 83 (20.26 kHz) with a Hann window, after 64
 settling cycles. The gain over thermometer order compares 262144-cycle records of both orders with
 the same errors (R8). It stays under the stretch row's 20 dB: the drawn DAC1 matches so well that
-thermometer order already reaches 81 to 93 dBc, and now that each unit carries its own edge
-charge, the charges' mean over the units makes an even harmonic in both orders that rotation does
-not shape, which sets the largest spur of the worst samples (doc/notes/model-sfdr-gain-stretch.md,
-doc/notes/hunt-dac-edge-charge.md). The SNDR of the mismatch samples (80.77 dB at worst) is not a
-row; the sndr row is judged at the corners.
+thermometer order already reaches 83 to 93 dBc, and the rotated record's largest spur then comes
+from the quantizer's threshold errors (doc/notes/model-sfdr-gain-stretch.md). With the retimed
+units the sfdr row's worst sample rose from 82.93 to 94.03 dBc.
 
 ![Model spectrum at the worst corner](img/model_spectrum.png)
 
@@ -252,8 +282,8 @@ delay are in doc/model_sweep.md (`make model-sweep`).
 | Op-amp 1 phase margin, int1 alone on its bench (deg) | 74.3 | 78.9 | 64.0 | int1_loop |
 | Op-amp 1 common-mode loop phase margin (deg) | 62.5 | 65.6 | 59.6 | stab1 |
 | Op-amp 2 loop gain crossover (MHz) | 36.0 | 30.5 | 41.1 | stab2 |
-| Op-amp 2 phase margin (deg) | 69.5 | 69.2 | 69.9 | stab2 |
-| Op-amp 2 common-mode loop phase margin (deg) | 61.1 | 68.5 | 54.6 | stab2 |
+| Op-amp 2 phase margin (deg) | 69.5 | 69.1 | 69.9 | stab2 |
+| Op-amp 2 common-mode loop phase margin (deg) | 61.2 | 68.5 | 54.6 | stab2 |
 | Input tail Vsd margin to saturation, op-amp 1 (V) | 0.51 | 0.22 | 0.77 | stab1 |
 | CMFB tail margin, op-amp 1 (V) | 0.45 | 0.17 | 0.70 | stab1 |
 | Output common mode, int1 (V) | 0.487 | 0.518 | 0.456 | stab1 |
@@ -291,12 +321,13 @@ with Verilator, and the model instantiates the same core.
 
 | Figure | Value | Run |
 |---|---|---|
-| Self-checking bench, checks and failures | 671,994 checks, 0 failures | logic (Verilator) |
-| Outputs sampled after the first reset edge, unknown bits | 564 samples, 0 unknown | logic (Icarus) |
-| Worst setup slack, slow (ss, 100 C, 1.60 V) / fast (ff, -40 C, 1.95 V), 5 % derate (ns) | 0.123 / 1.026 | flow |
-| Worst hold slack, slow / fast (ns) | 1.117 / 0.397 | flow |
+| Self-checking bench, checks and failures | 1,343,146 checks, 0 failures | logic (Verilator) |
+| Outputs sampled after the first reset edge, unknown bits | 844 samples, 0 unknown | logic (Icarus) |
+| Worst setup slack, slow (ss, 100 C, 1.60 V) / fast (ff, -40 C, 1.95 V), 5 % derate (ns) | 0.223 / 1.059 | flow |
+| Worst hold slack, slow / fast (ns) | 1.073 / 0.333 | flow |
+| Slowest path from therm to a select at slow, against 20.95 ns before ckd falls (ns) | 7.37 | flow |
 | Route DRC, antenna and unrouted nets | 0, 0, 0 | flow |
-| Cells, without fill and taps / cell area | 143 / 1,267.5 um2 | flow |
+| Cells, without fill and taps / cell area | 115 / 918.4 um2 | flow |
 
 The Verilator bench checks every output after every falling edge against a reference model written
 apart from the RTL (a C++ class that walks the unit list), over all codes from every pointer,
@@ -306,15 +337,15 @@ over 7 cycles of a constant code k every unit is used exactly k times. The Icaru
 unknown state and counts X or Z on any output after the first falling edge with rst_n low.
 
 The flow is the kit's stock OpenROAD flow (flow/run.sh, flow/config.mk, sky130hd) with a 16 MHz
-clock on the falling-edge registers. therm and rst_n arrive 20 ns after the rising edge
-(the comparators' 17 ns decision at the slowest crossing plus latch and wiring), and the outputs must
-reach the DAC drivers 1.5 ns after the falling edge. flow/check.tcl times the routed database at
-both corners with the 5 % derate and the flow's extracted parasitics. The worst setup path runs
-from the register of sel2[3] to the port dout[2] at slow: 0.59 ns of clock tree and 0.78 ns of
-clock-to-output. Synthesis merges dout[2] and sel2[3], which always hold the same value, so the
-design has 19 flip-flops. The routed logic's output delay and the DAC switch's delay together can
-exceed the excess-loop-delay budget (design review F1). rst_n gets the same 20 ns budget as therm,
-so it must come synchronous to clk (F2).
+clock, ckd, on the falling-edge registers. therm arrives 10 ns and rst_n 20 ns after the rising
+edge. sel1 and sel2 are combinational and go straight to the DAC units, which take them on ckd's
+fall with 0.3 ns of setup and 0.15 ns of hold in the constraints, so the slowest select path has
+20.95 ns to settle and takes 7.37 ns at slow. dout keeps 1.5 ns of clock-to-output after the
+falling edge. flow/check.tcl times the routed database at both corners with the 5 % derate and
+the flow's extracted parasitics. The worst setup path runs from the register of dout[1] to its
+port at slow: 0.54 ns of clock tree and 0.74 ns of clock-to-output. The logic's clock-to-output
+no longer adds to the loop delay, since each DAC unit retimes its select on ckd (design review
+F1, T1). rst_n gets a 20 ns budget, so it must come synchronous to clk (F2).
 
 ## Layout
 
@@ -334,7 +365,9 @@ MIM units. The picture is drawn by tools/plot_layout.py from build/gds/int1.gds.
 ## Crossed corners
 
 Each block's shortest bench ran at ten crossings of process, supply, temperature and passives
-(doc/crossed_corners.md, `make crossed`, 2026-12-21). Every locked row is met there, op-amp 2's
+(doc/crossed_corners.md, `make crossed`, 2026-12-21). After the DAC units were retimed, only the dac_edge bench was run
+again at the crossings (2026-12-22): every crossing keeps a DAC1 unit's symmetric edge charge at
+3.8 aC or less and the delay from clk to the units' current at 1.37 ns or less. Every locked row is met there, op-amp 2's
 common-mode loop keeps 53.9 degrees or more, and the comparator meets its 5 mV offset budget in
 every mismatch sample after two mends. Still open: the ladder taps' common-mode kick (up to
 19.6 mV against a 5 mV criterion) and the quantizer's decision scatter in the modulator (up to
@@ -344,13 +377,16 @@ against 90.6 (doc/model_sweep.md).
 
 ## Open items
 
-signoff/pending lists what is unmet: the ladder taps' common-mode kick and the quantizer's decision
-scatter at the crossed corners, the excess-loop-delay budget with the routed logic, the 87 dB
-quantization-noise budget at long RC in the nominal model sweep, the stretch row
-sfdr_over_thermometer, the DAC edge charge under mismatch and from the logic's own edges, the
-model's noise shaping at ff and odd harmonics at ss, the long transistor spectrum, the transistor
-sine that CI does not rerun, and the drawn int2 and quantizer. Each row gives its figure and the
-run that made it.
+signoff/pending lists what is unmet: the largest harmonic over the model's mismatch samples at ss
+(-84.75 dBc against -85), the tt part of the harmonics bench's inverted half and the skew run that
+it masks, the tight-solver run not made, the ladder taps' common-mode kick and the quantizer's
+decision scatter at the crossed corners, the 87 dB quantization-noise budget at long RC in the
+nominal model sweep, the stretch rows sfdr_over_thermometer and sndr_samples_budget, the model's
+odd harmonics at ss, a swing run that failed in one of signoff's samples at ss, the long
+transistor spectrum, the transistor sine that CI does not rerun, CI's CPU, and the undrawn int2,
+quantizer and dacsw with dacsw's rows. Each row gives its figure and the run that made it. The
+planted fault dac2_unit_width did not apply in the CI run named above, because its patch still
+held int2's unit length from before Rz and Ru2 were re-centred; it was renewed afterwards.
 
 ## Blocks
 
@@ -358,10 +394,10 @@ run that made it.
 |---|---|
 | bias | Constant-gm reference with start-up, two 10 uA sinks |
 | int1 | opamp1, Rin = 36 kOhm, 14 DAC1 units of 252 kOhm, C1 = 7.6 pF |
-| int2 | opamp2, R2 = 17.2 kOhm, 14 DAC2 units of 355 kOhm, C2 = 4.0 pF in series with Rz = 11.1 kOhm |
-| dacsw | Switches of one DAC unit (lvt PMOS to vrefp in a vrefp well, NMOS to vrefn) with skewed break-before-make drivers; the select inverters are sized so that both edges of op - on carry the same charge (doc/notes/hunt-dac-edge-charge.md) |
+| int2 | opamp2, R2 = 17.2 kOhm, 14 DAC2 units, C2 = 4.0 pF in series with Rz, both sized for T/2 + 1 ns of loop delay |
+| dacsw | One DAC unit: a master-slave latch that retimes sel on ckd, mirror-image switch drives from the slave's complementary outputs through NAND(ckm, q) and NOR(ckmb, q), and the switches (lvt PMOS to vrefp in a vrefp well, NMOS to vrefn) (doc/notes/dacsw-retime.md) |
 | ladder | 28 res_high_po units from vrefp to vrefn, taps t0 to t6 with MIM decoupling, t3 is vcm |
 | comparator | PMOS-input StrongARM with a signal and a reference pair, skewed output inverters, and an SR latch |
-| clkgen | Clock buffers for the comparators (ckc) and the logic (ckl) |
-| rtl/dwa_core.sv | Population count, DWA pointer, rotated and thermometer selects, falling-edge registers |
+| clkgen | Clock buffers for the comparators (ckc), the DAC phase ckd for the logic and the DAC units (five inverters from clk's inverse), and the make enable ckm = NAND(ckb, ckd), which opens every DAC switch while ckd moves the units' latches |
+| rtl/dwa_core.sv | Population count, DWA pointer, rotated and thermometer selects (combinational), pointer and dout registered on ckd's fall |
 | rtl/dwa.sv | d_cosim wrapper of dwa_core with one input and one output vector |

@@ -14,26 +14,95 @@ doc/design_review.rst). Two runs serve:
 - `make spectrum`: 64 settling and 4096 recorded cycles, one coherent record, read by its
   spectrum (SNDR, SFDR, HD2 to HD5), beside the model with and without its noise.
 
-CI does not rerun the transistors (about 7,500 s of CPU a corner). `make harmonics-case` keeps
-each corner's transistor codes and block-run parameters in tests/cases/harmonics_CORNER.json with
-a digest of the circuit that the run simulated (the cells as signoff assembles them, the
-modulator, the rig, the rotation logic and the bench's deck). In CI, tests/test_model_agreement.py
-reruns the model on each case and holds HD2 and HD3 of the recorded transistors to -85 dBc, the
-model's in-band harmonics to within -85 dBc of theirs and its shaped noise to within 2 dB, and
-tools/harmonics_cases.py prints the table below from the cases and fails when the digest differs
-from the circuit that CI signs off.
+CI does not rerun the transistors (about 5,500 to 7,500 s of CPU a corner). `make harmonics-case`
+keeps each corner's transistor codes and block-run parameters in tests/cases/harmonics_CORNER.json
+with a digest of the run, taken from the run folder's own decks: the cells as signoff assembled
+them, the corner header and every kit file that it includes, the modulator, the rig, the rotation
+logic, the bench's decks and ngspice's version. `make harmonics-variant` does the same at tt for a
+copy of the tree with a cell variant applied (tests/cases/harmonics_variant_tt.json, with its
+patch). In CI, tests/test_model_agreement.py reruns the model on each case and holds HD2 and HD3
+of the recorded transistors to -85 dBc, the largest difference of the model's in-band harmonics
+from theirs, taken as complex amplitudes referred to the fundamental's phase, to -85 dBc, and its
+shaped noise to within 2 dB. tools/harmonics_cases.py prints the table below from the cases and
+fails when a digest differs from the circuit that CI signs off.
 
 Both use KLU with ngspice's default charge tolerance and a 4 ns ceiling: the sign-off transients'
 1 pC tolerance over-reads the charge of each DAC edge (doc/notes/sim-dac-edge-steps.md). int1 is
 extracted, every other cell is from its schematic.
 
-## make harmonics-corners, 2026-12-21
+## make harmonics-corners on the retimed circuit, 2026-12-22
+
+Run on commit 3f171e1 (the DAC units retimed at their switches) in a worktree of its own, with
+`make harmonics-skew` and `make harmonics-variant` beside it and up to four other ngspice runs on
+8 cores. It took 1 h 15 min. tests/cases/harmonics_tt.json, _ss and _ff are this run.
+
+| Figure | tt transistors | tt model | ss transistors | ss model | ff transistors | ff model |
+|---|---|---|---|---|---|---|
+| HD2 (dBc) | -50.1 | -106.6 | -102.8 | -97.4 | -109.3 | -112.0 |
+| HD3 (dBc) | -54.1 | -93.9 | -90.2 | -92.7 | -101.3 | -102.3 |
+| HD4 (dBc) | -59.6 | -91.7 | -98.3 | -99.9 | -118.2 | -94.5 |
+| HD5 (dBc), out of band | -65.5 | -99.2 | -93.2 | -85.3 | -98.2 | -96.6 |
+| SNDR of the fit, to 150 kHz (dB) | 46.7 | 81.9 | 77.5 | 76.5 | 84.2 | 86.3 |
+| Noise 1 to 4 MHz (dB) | 1.3 | 0.7 | -0.5 | -0.7 | 4.8 | 4.0 |
+| Noise 4 to 8 MHz (dB) | 7.0 | 7.9 | 7.3 | 7.7 | 9.0 | 10.0 |
+| Largest in-band complex harmonic gap (dBc) | -50.1 | | -88.3 | | -94.2 | |
+| Noise-shaping gap (dB) | 0.91 | | 0.43 | | 0.97 | |
+| CPU of the two transistor runs (s) | 5,467 | | 6,112 | | 5,187 | |
+| CPU of the block runs (s) | 89 | | 83 | | 60 | |
+
+The block runs measured a symmetric edge charge of -3.0, -2.1 and -1.9 aC a DAC1 unit and -2.1,
+-1.8 and -2.0 aC a DAC2 unit at tt, ss and ff, as the model's isi parameters carry them.
+
+- At ss and ff HD2 and HD3 are at or below -90.2 dBc, and the model follows the transistors
+  within -88.3 dBc. The noise shaping now agrees within 1 dB at every corner, ff included.
+- At tt the fit reads HD2 -50.1 dBc. The plain half is a clean sine: fitted alone after the
+  filter, with its own DC and ramp, it leaves a residual of 4e-5 FS. The inverted half parts from
+  the same sine by up to 0.0106 FS between record cycles 245 and 387, near the tone's positive
+  peak, and the two-half fit puts that into its harmonics. Two reruns of the inverted half from
+  16 to 30 us with probes reproduced every code. In them every DAC unit's slave latch took its
+  select at every ckd fall, every comparator decided as int2's output at the edge calls for,
+  within 1.4 mV of a threshold, and the DAC1 units' output voltages integrated over each period
+  matched their states within 0.003 V a period on average over every microsecond. In the same
+  stretch int2's virtual ground swings down to -64 mV differential, against -26 mV before 19 us, and
+  int2's outputs reach 0.11 V single-ended about a common mode of 0.39 V. Op-amp 2 near the end of
+  its output swing is the first suspect, but it is not proven, and the solver is not ruled out
+  (signoff/pending, harmonics-tt-inverted-half). CI holds tt's transistor
+  harmonics and harmonic gap as expected failures.
+- With the edge charge of the retimed units at 2 to 3 aC, the model's odd harmonics at ss are
+  again the largest part of its in-band gap (model HD5 -85.3 against -93.2 dBc;
+  signoff/pending, model-odd-harmonics-ss).
+
+### Selects with late rising edges, make harmonics-skew
+
+The same bench at tt with the select bridges' rise at 0.15 ns against a 0.1 ns fall, so that the
+rising edges cross their midpoint 25 ps late. It read HD2 -50.1, HD3 -53.8 dBc, noise gap 0.7 dB
+(5,319 s of CPU), the same as the equal-edge run, because the same part of the inverted half
+appears at record cycles 253 to 387. The codes of both halves differ from the equal-edge run's in
+79 and 167 of 576 cycles, as a change of a few aC on each edge is expected to make. The comparison
+within 3 dB that the retiming asks for is therefore not shown on the modulator (signoff/pending,
+harmonics-skew-modulator). On the cell the dac_sel deck shows the charge independent of sel's
+edges to 0.08 aC.
+
+### Cell variant, make harmonics-variant
+
+tests/cases/dacsw_op_make_half.patch halves the op side's make device (M29, 4 um in place of 8 um),
+which gives 71.1 aC a DAC1 unit at tt. On the modulator at tt the transistors read HD2 -76.1 dBc
+and the model -78.3 dBc, with a complex harmonic gap of -88.4 dBc and a noise gap of 0.81 dB
+(5,453 s of CPU). The planted fault model_no_edge_charge drops the edge charge from the model and
+fails against this case with a gap of -76.2 dBc.
+
+### Tight solver, make harmonics-tight
+
+Not run: at about three times the default run's CPU it needs about 400 minutes of wall time
+(signoff/pending, harmonics-tight).
+
+## make harmonics-corners, 2026-12-21, before the retiming
 
 Run with benches/harmonics.py as committed with this file, before the harmonic gap was limited to
 the band, when the bench still stood in signoff/moodsm.toml (same cells and library as
 sweeps/harmonics.toml): `signoff sim signoff/moodsm.toml harmonics --corner tt,ss,ff -j 3` on 8
 cores, with three other ngspice runs on the machine for its first 40 minutes. It took 1 h 13 min
-and 22,537 s of CPU in all (GNU time). tests/cases/harmonics_tt.json, _ss and _ff are this run.
+and 22,537 s of CPU in all (GNU time). The cases recorded from this run were replaced by those of the run above.
 
 | Figure | tt transistors | tt model | ss transistors | ss model | ff transistors | ff model |
 |---|---|---|---|---|---|---|

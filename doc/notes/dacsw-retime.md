@@ -47,3 +47,11 @@ and the switch gates only (0.97 ns from clk at tt, 1.38 ns at ss, 0.77 ns at ff,
 Rz and Ru2 in int2 were re-centred for T/2 + 1 ns of loop delay, which maps the loop onto the
 discrete-time prototype with c = 0.7457 and g2 = 1.2164 (Rz 46.99 to 49.47 um long, Ru2 752.66 to
 762.70 um; a scratch calculation, not kept).
+
+## Hold against the logic
+
+The logic registers its pointer on the same ckd fall at which the units take sel, so sel1 moves
+shortly after that edge. A scratch deck of clkgen and fourteen units, with sel from an XSPICE
+register on ckd's fall with no clock-to-output beyond its bridges (sel moving about 0.15 ns after
+ckd falls through 0.4 vdd), showed the unit's latch taking the old select at each of 17 edges at
+tt, ss and ff (2026-12-22, not kept). The flow's constraints give the units 0.15 ns of hold.
