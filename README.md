@@ -24,7 +24,7 @@ series with C2 cancels that delay.
 ## Results
 
 The table is spec/table.md of `signoff run signoff/moodsm.toml` in `.ci/run` on a clean clone of
-commit 31d8513 (2026-12-22), with a column added for the view that each row is judged on. int1 is
+commit 49d337e (2026-12-22), with a column added for the view that each row is judged on. int1 is
 simulated from its extracted layout in every transistor run of that configuration, and every other
 cell from its schematic with junction areas and estimated wire loads. signoff's status says "on the
 schematic" for these mixed netlists. The SNDR and SFDR rows are the model's; the transistors' own
@@ -60,15 +60,13 @@ harmonics are below.
 In that run signoff/int1.toml ended SIGNOFF PASS: it checks DRC, LVS and pm_int1 on the extracted
 int1 alone (78,376 um2), and its layout fault was caught by LVS. signoff/dacsw.toml ended SIGNOFF
 OPEN: the retimed DAC unit is not drawn, and its rows, met on the schematic, stand on
-signoff/pending. signoff/moodsm.toml had every row met or on signoff/pending, but ended SIGNOFF
-FAIL because the planted fault dac2_unit_width did not apply to int2 after Rz and Ru2 were
-re-centred on the shorter loop delay. Its patch was renewed after that run. The other five
-planted faults were caught: bias_kick_gate (bias_startup), miller_cap_bypass (pm_opamp1),
-logic_pointer_wrap (logic_bench), model_rz_halved (the model against the recorded transistor
-harmonics) and model_no_edge_charge (the model against the recorded cell variant). The largest
-harmonic over the model's mismatch samples misses -85 dBc at ss by 0.25 dB, from the model's own
-odd harmonics there. The datasheet (doc/datasheet.md) has every row at every corner, the model's
-parameters and the plots.
+signoff/pending. signoff/moodsm.toml ended SIGNOFF OPEN, with every unmet row on signoff/pending.
+Its six planted faults were caught: bias_kick_gate (bias_startup), miller_cap_bypass
+(pm_opamp1), dac2_unit_width (the model's sndr), logic_pointer_wrap (logic_bench), model_rz_halved
+(the model against the recorded transistor harmonics) and model_no_edge_charge (the model against
+the recorded cell variant). The largest harmonic over the model's mismatch samples misses -85 dBc
+at ss by 0.25 dB, from the model's own odd harmonics there. The datasheet (doc/datasheet.md) has
+every row at every corner, the model's parameters and the plots.
 
 Each DAC unit now retimes its select at its own switches (doc/notes/dacsw-retime.md), so the
 sfdr row's worst sample rose from 82.93 to 94.03 dBc, and sndr at ss from 82.87 to 83.60 dB. On
@@ -190,15 +188,15 @@ extracted int1 takes 0.470 of the first landing's. A run of the same script unde
 runs on the machine) gave 0.296 and 0.513. The idd of this design differs because the design
 changed (the drawn int1, the comparator, the DAC switch), not the solver.
 
-The whole of `.ci/run` on a clean clone of 31d8513 with 8 cores (2026-12-22) took 1,887 s and
-11,266 s of CPU (GNU time, as .ci/run prints it: 11,082 s user, 184 s system), against an aim of
-9,000 s (signoff/pending, ci-cpu-budget). Two other ngspice runs shared the machine at nice 10 for
-the whole run, so its wall time is a little long. In that run the 15 dc transistor runs took 262
-to 340 s of CPU each (4,383 s in all, cpu_s). The model bench's block runs took 276 s at the three
-corners, its own thirty mismatch samples 1,896 s (samples_cpu_s) and signoff's ten samples at tt
-1,173 s. The dacsw configuration's 33 dac_edge and 3 dac_sel runs are not timed apart (the deck
-took 30 s of CPU alone at tt). signoff's spec stage of
-signoff/moodsm.toml took 1,565 s of wall time; its tail is the model bench's corner runs, which
-run their ten samples one after another. The harmonics bench's transistor sine would add about
-16,800 s for tt, ss and ff (doc/harmonics.md), so CI holds the model to its recorded runs instead
-of rerunning it (signoff/pending, harmonics-in-ci).
+The whole of `.ci/run` on a clean clone of 49d337e with 8 cores (2026-12-22) took 3,078 s and
+16,664 s of CPU (GNU time, as .ci/run prints it: 16,405 s user, 259 s system), against an aim of
+9,000 s and 30 minutes (signoff/pending, ci-cpu-budget). One other ngspice run shared the machine
+at nice 10 for the whole run. In that run the model bench's corner runs took 118, 122 and 75 s
+of block runs and 920, 1,005 and 722 s for their ten mismatch samples at tt, ss and ff, which now
+run three at a time; signoff's spec stage of signoff/moodsm.toml took 1,653 s of wall time and
+its faults 1,178 s, most of it dac2_unit_width, whose patched copy reruns the model bench with its
+samples at the three corners. The first CI run of this work (31d8513), in which that fault did not
+apply and the samples ran one after another, took 1,887 s and 11,266 s of CPU; there the 15 dc
+transistor runs took 4,383 s of CPU and signoff's ten model samples at tt 1,173 s. The harmonics
+bench's transistor sine would add about 16,800 s for tt, ss and ff (doc/harmonics.md), so CI holds
+the model to its recorded runs instead of rerunning it (signoff/pending, harmonics-in-ci).

@@ -16,13 +16,12 @@ circuit it signs off. No SNDR or SFDR of this circuit from a coherent transistor
 exists yet (signoff/pending, make-spectrum). Each DAC unit retimes its select on the DAC phase ckd
 at its own switches, so the logic's output edges do not reach the feedback charge.
 
-All figures come from one run of `.ci/run` on a clean clone of commit 31d8513 on 2026-12-22,
+All figures come from one run of `.ci/run` on a clean clone of commit 49d337e on 2026-12-22,
 except where a row or paragraph names another run. In that run `signoff run signoff/int1.toml`
-ended SIGNOFF PASS and `signoff run signoff/dacsw.toml` SIGNOFF OPEN (dacsw is not drawn).
-`signoff run signoff/moodsm.toml` had every row met or listed on signoff/pending, but ended
-SIGNOFF FAIL because the planted fault dac2_unit_width no longer applied to int2 after Rz and Ru2
-were re-centred; its patch was renewed afterwards (Open items). The run folders named below lie
-under build/signoff/moodsm/spec/ of that clone.
+ended SIGNOFF PASS, `signoff run signoff/dacsw.toml` SIGNOFF OPEN (dacsw is not drawn) and
+`signoff run signoff/moodsm.toml` SIGNOFF OPEN, with every unmet row on signoff/pending and all
+six planted faults caught. The run folders named below lie under build/signoff/moodsm/spec/ of
+that clone. An earlier run on 31d8513 gave the same values.csv.
 
 ## Operating conditions
 
@@ -141,7 +140,7 @@ clock fourteen latches and their gates every period.
 ![Sine run at tt](img/sine_tt.png)
 
 The sine plot is drawn by tools/plot_sine.py from sine/tt, and the DC plot by
-tools/plot_datasheet.py from dc/, both of this run.
+tools/plot_datasheet.py from dc/, both of the run on 31d8513, whose figures are the same.
 
 ## Harmonics on transistors
 
@@ -270,7 +269,7 @@ units the sfdr row's worst sample rose from 82.93 to 94.03 dBc.
 ![DWA against thermometer order](img/dwa_thermometer.png)
 
 Both plots are drawn by tools/plot_datasheet.py from model/ss (model_dwa.txt) and model/tt_sample_1
-(the two long records) of this run. The nominal-parameter sweeps of d, RC, threshold errors and DAC
+(the two long records) of the run on 31d8513, whose figures are the same. The nominal-parameter sweeps of d, RC, threshold errors and DAC
 delay are in doc/model_sweep.md (`make model-sweep`).
 
 ## Integrators and op-amps
@@ -300,7 +299,7 @@ int1 with int2 as its load, static DAC switches and both op-amps held at their o
 ![Input-referred noise density](img/noise_density.png)
 
 Both plots are drawn by tools/plot_datasheet.py from stab1/ (loop_gain.data) and noise/
-(noise_density.data) of this run.
+(noise_density.data) of the run on 31d8513, whose figures are the same.
 
 ## Bias
 
@@ -384,9 +383,7 @@ decision scatter at the crossed corners, the 87 dB quantization-noise budget at 
 nominal model sweep, the stretch rows sfdr_over_thermometer and sndr_samples_budget, the model's
 odd harmonics at ss, a swing run that failed in one of signoff's samples at ss, the long
 transistor spectrum, the transistor sine that CI does not rerun, CI's CPU, and the undrawn int2,
-quantizer and dacsw with dacsw's rows. Each row gives its figure and the run that made it. The
-planted fault dac2_unit_width did not apply in the CI run named above, because its patch still
-held int2's unit length from before Rz and Ru2 were re-centred; it was renewed afterwards.
+quantizer and dacsw with dacsw's rows. Each row gives its figure and the run that made it.
 
 ## Blocks
 
