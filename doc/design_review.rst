@@ -320,7 +320,7 @@ signoff/pending. The last column names the test or run of this project that cove
        unit's charge moves by 0.08 aC at most when sel comes from the kit's dfxtp_1 with 9 fF or
        has rise and fall 25 ps apart. On the modulator at tt, selects with 25 ps late rising edges
        read HD2 -50.1 dBc, as the run with equal edges does, but both figures are set by a part
-       of tt's inverted half that neither run explains (signoff/pending,
+       of tt's inverted half that the default solver makes (T5; signoff/pending,
        harmonics-tt-inverted-half), so the 3 dB comparison is not shown on the modulator
        (harmonics-skew-modulator).
      - dac_sel_edge in ``signoff run signoff/dacsw.toml``; ``make harmonics-skew``
@@ -347,6 +347,9 @@ signoff/pending. The last column names the test or run of this project that cove
      - The harmonics decks' solver was chosen because it matched the model, and no run showed the
        figures converged.
      - The figures the model is held to may be the solver's
-     - Not done. The tight run needs about 400 minutes and was not run (signoff/pending,
-       harmonics-tight).
+     - Not done in full. The tight run needs about 400 minutes and was not run to the end. A
+       rerun of tt's inverted half to 30 us with its settings shows that the default solver
+       makes the part of that half which sets tt's harmonics on the retimed circuit (HD2 -50.1
+       dBc), so at tt the recorded figures are the solver's (signoff/pending, harmonics-tight,
+       harmonics-tt-inverted-half).
      - ``make harmonics-tight`` (doc/harmonics.md).

@@ -89,8 +89,9 @@ both to the limits, and checks that the recorded runs are of the circuit it sign
 | Gap in shaped noise (dB) | 0.91 | 0.43 | 0.97 | <= 2 |
 
 At tt the inverted half parts from a sine for about 140 cycles, and the fit turns that into the
-tt column's harmonics. The cause is not found; CI holds tt as an expected failure and the item is
-on signoff/pending (harmonics-tt-inverted-half).
+tt column's harmonics. A rerun of that stretch with a tighter solver (1 ns ceiling, reltol 1e-4)
+shows no such part, so it is the default solver's; the whole tight run was not made. CI holds tt
+as an expected failure and the item is on signoff/pending (harmonics-tt-inverted-half).
 
 ## Views
 

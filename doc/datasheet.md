@@ -160,9 +160,9 @@ that CI holds the model to (tests/cases/harmonics_*.json).
 
 At ss and ff the transistors' HD2 and HD3 are at or below -90.2 dBc and the model follows them.
 At tt the inverted half parts from a sine for about 140 cycles near the tone's positive peak, and
-the fit turns that into the harmonics in the tt column. Every DAC unit and comparator was found to
-act on its inputs as designed over that stretch, and the cause is not found (signoff/pending,
-harmonics-tt-inverted-half). A cell variant with the op side's make device at half width gives
+the fit turns that into the harmonics in the tt column. A rerun of that stretch with a 1 ns step
+ceiling and reltol 1e-4 shows no such part, so it is the default solver's and not the circuit's;
+the whole tight run was not made (signoff/pending, harmonics-tt-inverted-half). A cell variant with the op side's make device at half width gives
 HD2 -76.1 dBc on transistors and -78.3 dBc in the model at tt, so the model's edge charge carries
 that harmonic; a model without it fails against the variant. The fit does not give an in-band
 SNDR, and no coherent transistor spectrum of the circuit has been run to the end (make-spectrum).

@@ -64,10 +64,14 @@ The block runs measured a symmetric edge charge of -3.0, -2.1 and -1.9 aC a DAC1
   within 1.4 mV of a threshold, and the DAC1 units' output voltages integrated over each period
   matched their states within 0.003 V a period on average over every microsecond. In the same
   stretch int2's virtual ground swings down to -64 mV differential, against -26 mV before 19 us, and
-  int2's outputs reach 0.11 V single-ended about a common mode of 0.39 V. Op-amp 2 near the end of
-  its output swing is the first suspect, but it is not proven, and the solver is not ruled out
-  (signoff/pending, harmonics-tt-inverted-half). CI holds tt's transistor
-  harmonics and harmonic gap as expected failures.
+  int2's outputs reach 0.11 V single-ended about a common mode of 0.39 V. A third rerun of the
+  inverted half to 30 us with the tight solver of `make harmonics-tight` (reltol 1e-4, 1 ns
+  ceiling, 5,129 s of CPU) follows the default run's codes to record cycle 198, then parts from
+  them, and over record cycles 63 to 348 its filtered output stays within 0.0010 FS of the sine,
+  against 0.0106 FS with the default solver. So the part is the default solver's and not the
+  circuit's. The whole tight run, which would give tt's figures, was not made, and the recorded
+  tt case stays the default solver's run (signoff/pending, harmonics-tt-inverted-half). CI holds
+  tt's transistor harmonics and harmonic gap as expected failures.
 - With the edge charge of the retimed units at 2 to 3 aC, the model's odd harmonics at ss are
   again the largest part of its in-band gap (model HD5 -85.3 against -93.2 dBc;
   signoff/pending, model-odd-harmonics-ss).
@@ -93,8 +97,10 @@ fails against this case with a gap of -76.2 dBc.
 
 ### Tight solver, make harmonics-tight
 
-Not run: at about three times the default run's CPU it needs about 400 minutes of wall time
-(signoff/pending, harmonics-tight).
+Not run to the end: at about three times the default run's CPU it needs about 400 minutes of wall
+time. The rerun of tt's inverted half to 30 us with its settings, above, shows that the default
+solver makes the part of tt's inverted half that sets tt's figures. No run shows whether the
+figures at ss and ff have converged (signoff/pending, harmonics-tight).
 
 ## make harmonics-corners, 2026-12-21, before the retiming
 
@@ -145,7 +151,7 @@ What the table says:
   noise at 1 to 4 MHz and 2.6 dB less at 4 to 8 MHz. Single changes of the model's parameters at
   ff (DAC delay to 1.5 and 2 ns, Rz by 0.9 and 0.8, either GBW halved, a2 by a quarter, C2 or R2
   up 10 %) each move one band or move both the same way, and none gives that shape. The cause is
-  not found (signoff/pending, model-noise-shaping-ff).
+  not found. On the retimed circuit the noise shaping agrees within 1 dB at ff (above).
 - The fit's SNDR counts noise up to 150 kHz and reads 7 to 10 dB under a spectrum's in-band
   figure (the model's noiseless 4096-cycle spectra at the same parameters give 91.5, 85.1 and
   94.2 dB where the fit gives 81.5, 75.7 and 87.2). It compares records of one length only; no

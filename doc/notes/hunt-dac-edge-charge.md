@@ -41,7 +41,8 @@ tt, ss and ff, and the select-to-output delay rose by about 40 ps (1.45 ns at ss
 
 The sel edges come from an XSPICE bridge with equal 0.1 ns rise and fall times. A real logic output
 whose rise and fall delays differ by a few ps would put back a charge of the same kind, which the
-cell cannot tell from its own skew. This is listed on signoff/pending (dac-sel-edge-skew).
+cell cannot tell from its own skew. This was listed on signoff/pending (dac-sel-edge-skew) until the units were retimed at their
+switches (doc/notes/dacsw-retime.md).
 
 ## Runs of the hunt
 
@@ -104,7 +105,8 @@ tt parameters (noiseless, 4096 cycles, the harmonics bench's tone) read:
 The SFDR (80 dBc) and SNDR (78 dB) limits hold in every sample, but HD2 passes the -85 dBc of the
 harmonics row in nine of ten. The spread comes mostly from the weak pull-ups of the gate drivers;
 four times their area would cut it by about 1.6, at the cost of the delay balance that the fix
-above set, and is not drawn. Listed on signoff/pending (dacsw-mismatch-isi). The runs were made
+above set, and is not drawn. It was listed on signoff/pending (dacsw-mismatch-isi) until the units were retimed at their
+switches (doc/notes/dacsw-retime.md). The runs were made
 by a scratch script with the cell netlist of the fix and an earlier tt header with mismatch, so
 their draws are not CI's; CI does not print HD2 a sample, but its sfdr row shows the same spur.
 
