@@ -7,8 +7,9 @@ from moodsm import agreement
 # `make model` builds. Whether the runs are of the circuit that CI signs off is checked after
 # signoff run, by tools/harmonics_cases.py.
 
-# Listed on signoff/pending (harmonics-tt-inverted-half): at tt the transistors' inverted half
-# parts from a sine for about 140 cycles, and the fit reads HD2 -50.1 dBc.
+# Listed on signoff/pending (harmonics-tt-inverted-half): at tt the recorded inverted half parts
+# from a sine for about 140 cycles, and the fit reads HD2 -50.1 dBc. A rerun of that stretch with a
+# tighter solver shows no such part, so the recorded tt case holds the default solver's error.
 HARMONIC_MISSES = {"tt"}
 
 
